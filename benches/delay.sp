@@ -1,0 +1,73 @@
+HABOC strobe to decision at 10 mV overdrive
+* ============================================================================
+* delay.sp
+* Strobe to dout at 10 mV, fast range
+* ============================================================================
+* Written by benches/gen_benches.py; edit the script, not this file.
+
+.include $ROOT/cells/haboc.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, references, clock and reset
+* ----------------------------------------------------------------------------
+
+Vdda  vdda_src 0 {vdd}
+Rdda  vdda_src vdda 0.5
+Vddd  vddd_src 0 {vdd}
+Rddd  vddd_src vddd 0.5
+Rrlo  vrlo_src vref_lo 10
+Rrhi  vrhi_src vref_hi 10
+Vclk  clk_src 0 pulse(0 {vdd} 0 100p 100p 3.0250n 6.2500n)
+Rclk  clk_src clk 50
+Vrst  rst_src 0 pwl(0 0 5.10n 0 5.20n {vdd})
+Rrst  rst_src rst_n 50
+Rrng  rng_src range 50
+Rc5   c5_src code5 50
+Rc4   c4_src code4 50
+Rc3   c3_src code3 50
+Rc2   c2_src code2 50
+Rc1   c1_src code1 50
+Rc0   c0_src code0 50
+Rin   vin_src vin 1k
+
+* ----------------------------------------------------------------------------
+* Decisions
+* ----------------------------------------------------------------------------
+
+Vvin vin_src 0 pwl(0 {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
++ 131.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 131.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
++ 231.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 231.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 
++ 331.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 331.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
++ 431.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 431.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
++ 531.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 531.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 
++ 631.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 631.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.25})
+Vvrlo vrlo_src 0 pwl(0 {vref_lo})
+Vvrhi vrhi_src 0 pwl(0 {vref_hi})
+Vrng rng_src 0 pwl(0 {vdd})
+Vc5 c5_src 0 pwl(0 {vdd})
+Vc4 c4_src 0 pwl(0 {0})
+Vc3 c3_src 0 pwl(0 {0})
+Vc2 c2_src 0 pwl(0 {0})
+Vc1 c1_src 0 pwl(0 {0})
+Vc0 c0_src 0 pwl(0 {0})
+
+* ----------------------------------------------------------------------------
+* Channel and pin loads
+* ----------------------------------------------------------------------------
+
+XDUT vdda vddd 0 vin vref_lo vref_hi code5 code4 code3 code2 code1 code0 range clk rst_n dout valid haboc
+Cdout  dout  0 50f
+Cvalid valid 0 50f
+
+.options method=gear rshunt=1e12
+
+.control
+save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)
+tran 1n 720.8n
+let strobe = v(xdut.x)
+let tap = v(xdut.thr)
+set wr_singlescale
+set wr_vecnames
+wrdata delay.txt strobe tap v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

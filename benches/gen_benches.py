@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+# ============================================================================
+# gen_benches.py
+# Writes the sequenced channel testbenches
+# ============================================================================
+"""Write decide.sp, delay.sp, rate20.sp and current.sp from their decision lists.
+
+Each deck drives the whole channel with its sequencer. The script only works out the
+piecewise-linear pins from the sequencer's timing, so that every input changes in a
+known slot: the code pins in slot 4 of the decision before the one that uses them (the
+sequencer takes them at the slot-15 edge and applies them at slot 0), the range pin in
+slot 4 of the decision before, and vin and the references in slot 2 of their own
+decision, after S2 has opened.
+"""
+
+import argparse
+import dataclasses
+import math
+from pathlib import Path
+
+RESET_NS = 5.1
+EDGE_NS = 0.1
+LSB_STEPS = 64
+
+
+@dataclasses.dataclass
+class Case:
+    fast: bool
+    code: int
+    overdrive: float          # V, vin minus the ideal threshold
+    shift: float = 0.0        # V, added to both references
+
+
+def schedule(cases, period):
+    """Start time of slot 0 of each decision, in ns, and the end of the run."""
+    first_edge = math.ceil(RESET_NS / period)
+    # three settle cycles after reset; slot 0 of the first decision starts at the third
+    start = (first_edge + 2) * period
+    starts = []
+    for case in cases:
+        starts.append(start)
+        start += 16 * period * (1 if case.fast else 10)
+    return starts, start
+
+
+def steps(points, name):
+    """A PWL source text from (time ns, value text) pairs, holding each value until the next."""
+    text, level = [], points[0][1]
+    text.append(f"0 {{{level}}}")
+    for when, value in points[1:]:
+        if value == level:
+            continue
+        text.append(f"{when:.3f}n {{{level}}} {when + EDGE_NS:.3f}n {{{value}}}")
+        level = value
+    lines, line = [], f"V{name} {name}_src 0 pwl("
+    for part in text:
+        if len(line) + len(part) > 100:
+            lines.append(line)
+            line = "+ "
+        line += part + " "
+    lines.append(line.rstrip() + ")")
+    return "\n".join(lines)
+
+
+def stimulus(cases, period):
+    starts, end = schedule(cases, period)
+    slot = [period * (1 if case.fast else 10) for case in cases]
+    vin, lo, hi, rng = [], [], [], []
+    bits = {bit: [] for bit in range(6)}
+    for index, case in enumerate(cases):
+        shift = f"{case.shift:+.6g}" if case.shift else ""
+        threshold = f"vref_lo{shift}+{case.code}*(vref_hi-vref_lo)/{LSB_STEPS}"
+        when = starts[index] + 2 * slot[index]
+        vin.append((when if index else 0, f"{threshold}{case.overdrive:+.6g}"))
+        lo.append((when if index else 0, f"vref_lo{shift}"))
+        hi.append((when if index else 0, f"vref_hi{shift}"))
+        earlier = starts[index - 1] + 4 * slot[index - 1] if index else 0
+        rng.append((earlier, "vdd" if case.fast else "0"))
+        for bit in range(6):
+            bits[bit].append((earlier, "vdd" if case.code >> bit & 1 else "0"))
+    sources = [steps(vin, "vin"), steps(lo, "vrlo"), steps(hi, "vrhi"), steps(rng, "rng")]
+    sources += [steps(bits[bit], f"c{bit}") for bit in range(5, -1, -1)]
+    return "\n".join(sources), end
+
+
+HEADER = """{title}
+* ============================================================================
+* {name}.sp
+* {description}
+* ============================================================================
+* Written by benches/gen_benches.py; edit the script, not this file.
+
+.include $ROOT/cells/haboc.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, references, clock and reset
+* ----------------------------------------------------------------------------
+
+Vdda  vdda_src 0 {{vdd}}
+Rdda  vdda_src vdda 0.5
+Vddd  vddd_src 0 {{vdd}}
+Rddd  vddd_src vddd 0.5
+Rrlo  vrlo_src vref_lo 10
+Rrhi  vrhi_src vref_hi 10
+Vclk  clk_src 0 pulse(0 {{vdd}} 0 100p 100p {high:.4f}n {period:.4f}n)
+Rclk  clk_src clk 50
+Vrst  rst_src 0 pwl(0 0 {reset:.2f}n 0 {reset_end:.2f}n {{vdd}})
+Rrst  rst_src rst_n 50
+Rrng  rng_src range 50
+Rc5   c5_src code5 50
+Rc4   c4_src code4 50
+Rc3   c3_src code3 50
+Rc2   c2_src code2 50
+Rc1   c1_src code1 50
+Rc0   c0_src code0 50
+Rin   vin_src vin 1k
+
+* ----------------------------------------------------------------------------
+* Decisions
+* ----------------------------------------------------------------------------
+
+{sources}
+
+* ----------------------------------------------------------------------------
+* Channel and pin loads
+* ----------------------------------------------------------------------------
+
+XDUT vdda vddd 0 vin vref_lo vref_hi code5 code4 code3 code2 code1 code0 range clk rst_n dout valid haboc
+Cdout  dout  0 50f
+Cvalid valid 0 50f
+
+.options method=gear rshunt=1e12
+
+.control
+save {saves}
+tran 1n {stop:.1f}n
+let strobe = v(xdut.x)
+let tap = v(xdut.thr)
+{extra}set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt strobe tap v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0){columns}
+.endc
+.end
+"""
+
+SAVES = "v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)"
+
+
+def pairs(fast, code, shift=0.0, overdrive=1e-3, same=False):
+    """A 1 mV decision after 250 mV of the opposite sign, both ways; or of the same sign."""
+    sign = 1 if same else -1
+    return [Case(fast, code, sign * 0.25, shift), Case(fast, code, overdrive, shift),
+            Case(fast, code, -sign * 0.25, shift), Case(fast, code, -overdrive, shift)]
+
+
+def decide_cases():
+    """Every case in the fast range; the string ends and the same-sign middle case in the
+    low-power range, whose decisions cost ten times the simulation time."""
+    lsb = 0.25 / LSB_STEPS
+    cases = [Case(True, 0, 0.25)]
+    cases += pairs(True, 0) + pairs(True, 63) + pairs(True, 63, shift=lsb)
+    cases += pairs(True, 32) + pairs(True, 32, same=True)
+    cases += pairs(False, 0) + pairs(False, 63) + pairs(False, 32, same=True)
+    return cases
+
+
+def delay_cases():
+    return [Case(True, 32, 0.25), Case(True, 32, -0.25), Case(True, 32, 0.01), Case(True, 32, -0.25), Case(True, 32, 0.25),
+            Case(True, 32, -0.01), Case(True, 32, 0.25)]
+
+
+def rate20_cases():
+    return [Case(True, 0, 0.25)] + pairs(True, 0) + pairs(True, 63) + pairs(True, 32) + pairs(True, 32, same=True)
+
+
+def current_cases():
+    # two settling decisions, then four measured ones in each range
+    fast = [Case(True, 32, (-1) ** index * 0.01) for index in range(6)]
+    slow = [Case(False, 32, (-1) ** index * 0.01) for index in range(6)]
+    return fast + slow
+
+
+BENCHES = {
+    "decide": ("HABOC decisions at 1 mV after 250 mV, both ranges", "1 mV decisions at the string ends and middle",
+               decide_cases, 6.25),
+    "delay": ("HABOC strobe to decision at 10 mV overdrive", "Strobe to dout at 10 mV, fast range",
+              delay_cases, 6.25),
+    "rate20": ("HABOC decisions at 20 MS/s from a 320 MHz clock", "1 mV decisions from a 320 MHz clock",
+               rate20_cases, 3.125),
+    "current": ("HABOC supply current in both ranges", "Analog supply current over whole decisions",
+                current_cases, 6.25),
+}
+
+
+def write(name, folder):
+    title, description, make, period = BENCHES[name]
+    sources, stop = stimulus(make(), period)
+    extra, columns, saves = "", "", SAVES
+    if name == "current":
+        saves += " i(vdda)"
+        extra = "let idda = -i(vdda)\n"
+        columns = " idda"
+    text = HEADER.format(title=title, name=name, description=description, high=period / 2 - 0.1, period=period,
+                         reset=RESET_NS, reset_end=RESET_NS + EDGE_NS, sources=sources, saves=saves,
+                         stop=stop + 2, extra=extra, columns=columns)
+    (folder / f"{name}.sp").write_text(text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default=str(Path(__file__).parent))
+    options = parser.parse_args()
+    for name in BENCHES:
+        write(name, Path(options.out))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,19 @@
+* ============================================================================
+* haboc_gm1.spice
+* Preamplifier pair with diode loads
+* ============================================================================
+
+.subckt haboc_gm1 g1 g2 a b nbias vdda vss
+
+* input pair
+XM1 a  g1 t1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u $ 20 uA, gm/ID 16, 330 uS, VGS of 0.42 V at slow_cold leaves VDS at 0.90 V
+XM2 b  g2 t1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u $ as M1
+
+* diode loads, a quarter of the PMOS current at A and B
+XM5 a a vdda vdda sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u $ 7.5 uA, gm/ID 18, 135 uS, at the L of lowest VSG (0.51 V at slow_cold)
+XM6 b b vdda vdda sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u $ as M5
+
+* tail, eight units (40 uA fast, 6 uA low-power)
+XMT1 t1 nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 ad=2.3p as=2.9p pd=20u ps=26u $ unit density, 2ID/gm 0.10 V slow_cold against 0.23 V of room
+
+.ends haboc_gm1

@@ -1,0 +1,84 @@
+Residual offset, fast range
+===========================
+
+The specification's limit is abs(mean) + 3 sigma of at most 2 mV over 40 mismatch
+samples at typical and at slow_cold. Every figure below comes from the offset
+testbench (trip search on dout, schematic, phases through haboc_drivers) at
+typical.
+
+1 Analysis
+----------
+
+In the fast range about a quarter of the raw offset survives auto-zero, while in
+the low-power range, whose slots are ten times longer, the residual stays within
+the limit. A trace of one sample (A - B and E - F from slot 9 to slot 13) showed
+E - F still settling at the end of slot 11 with a time constant near 4 ns, and
+A - B moving by 3 mV between the end of slot 11 and the strobe at zero input.
+The stored zero-input state is therefore not settled within the 6.25 ns of
+slot 11. The slot-11 loop is close to the bound R_EQ (C + Cg)(K - 1) below
+C_A/gm56, with K near 4.5, and the ratio (gm34 + gm78)/gm12 is near 4.5 where
+the plan asks for about 1.
+
+2 Attempts
+----------
+
+The table below lists each attempt with the change and the figures it gave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Samples
+     - Mean, mV
+     - Sigma, mV
+     - abs(mean) + 3 sigma, mV
+   * - 1
+     - First cut: diode load to injection width 1:4, EQ of 8 um NMOS at
+       L = 0.5 um and 8 um PMOS
+     - 39
+     - -0.51
+     - 1.91
+     - 6.24
+   * - 2
+     - EQ twice as wide, for a lower R_EQ in slot 11
+     - 7 of 8
+     - -0.92
+     - 1.31
+     - 4.86; the eighth sample lay beyond the +-4 mV search window
+   * - 3
+     - EQ as in attempt 1; diode load to injection width 1:3, which raises gm56
+       by a quarter and lowers K
+     - 8
+     - -0.68
+     - 1.61
+     - 5.51
+
+   * - 4
+     - As attempt 3, with each follower's sink at four units (20 uA) instead of
+       two, so that the storage plates follow A1 and B1 faster in slot 11
+     - 4
+     - -0.55
+     - 0.60
+     - 2.34
+   * - 4, slow_cold
+     - the same design at slow_cold
+     - 8
+     - +0.55
+     - 1.12
+     - 3.91
+
+Attempt 2 also moved the low-power mean from -0.76 mV to about -1.4 mV, so it was
+taken back. Attempt 4 is the design now. Its low-power residual over the same
+samples is -0.70 mV mean and 0.31 mV sigma at typical (1.61 mV), and -0.14 mV mean
+and 0.60 mV sigma at slow_cold (1.95 mV). The sign-off run's 40 samples replace
+these figures in the README.
+
+3 Next steps
+------------
+
+At slow_cold the A - B drift in slot 11 reaches 3.8 mV in single samples, so slot
+11 is close to latching there, as the bound R_EQ (C + Cg)(K - 1) below C_A/gm56
+warns. The next attempt lowers K at slow_cold and the capacitance on A and B (M3,
+M4 and the injection devices are 24 um wide), and raises gm12 towards
+gm34 + gm78 within the input-pair headroom at a 0.90 V common mode.

@@ -1,0 +1,129 @@
+.. ============================================================================
+.. design_review.rst
+.. Design review findings and their coverage
+.. ============================================================================
+
+HABOC design review
+===================
+
+1 Findings
+----------
+
+The plan was reviewed before design work by reviewers who worked concrete cases
+through it by hand, and the plan was fixed where they showed a fault. A second
+reading of the plan and the specification added four cases (S1 to S4). The table
+below keeps each finding with its failing case, its severity, the fix or the
+reason for none, and the testbench or run that covers it. A finding is open where
+its fix or its run is not in place yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The tap is driven only through the tree, so the supply step through Cgd of
+       M2 and the tree's wells, the charge of S1 and the kick of M1's gate after a
+       250 mV input all land on it.
+     - blocks supply_step and decide_1mv
+     - 1.5 pF cap_cmim hold capacitor on the tap; half-size dummy on S1's tap
+       side; tree of wide PMOS with its n-wells at vref_hi, so the supply no
+       longer reaches the tap through the wells; code registered at slot 0.
+     - supply_step at codes 0 and 63; decide_1mv at both string ends, which
+       prints the tap error at the strobe; tap_settling.
+   * - R2
+     - S1 opening, S2 closing and EQ opening on one edge race the regeneration.
+     - risks decide_1mv and the offset mean
+     - Slot 12 opens EQ, then S9 S10, then S1, then closes S2, by gate delays in
+       haboc_drivers; the strobe is in slot 13.
+     - driver_timing and eq_to_cross_gap (drivers testbench); decide_1mv.
+   * - R3
+     - With (gm34 + gm78) well below gm12 the auto-zero stack does not fit 1.08 V
+       at -40 C, and the input window closes from both sides.
+     - blocks decide_1mv and delay_10mv at slow_cold
+     - Wide diode loads at L = 0.25 um and wide M3 M4 at L = 0.5 um for their
+       lower threshold; headroom printed as inequalities by the sizing scripts.
+       Open: the ratio (gm34 + gm78)/gm12 is near 4.5, not near 1, and the
+       inequality on M1's drain voltage at 0.90 V misses 4 UT at 1.08 V, 105 C.
+     - decide_1mv and delay_10mv at slow_cold; make tables; crossing runs at ss
+       and ff, 1.08 V, 105 C are not run yet.
+   * - R4
+     - A restorer enabled at a fixed slot makes the delay flat with overdrive, and
+       its own offset was in no budget.
+     - risks model_delay and offset_residual
+     - Self-timed restorer: each side's detector compares a PMOS on its node with
+       four times the mirrored current of the other side, so it fires only on the
+       regenerated swing. One delay definition, from the 50% point of the S9 S10
+       gate drive to dout at vddd/2. The offset search reads dout.
+     - delay_10mv; offset_residual_fast and _lp. The model is not built yet.
+   * - R5
+     - The slot-11 bound left out M7 M8, and S5, S6 and EQ sit near threshold at
+       slow_cold, so slot 11 can latch.
+     - risks decide_1mv at slow_cold
+     - K = (gm34 + gm78) k/gm56; NMOS halves of S5, S6 and EQ at L = 0.5 um.
+       Open: in the fast range the slot-11 state still creeps at the end of the
+       slot, which leaves part of the raw offset in the residual.
+     - decide_1mv at slow_cold; offset prints drift11_fast_mv and drift11_lp_mv.
+   * - R6
+     - A failed operating point silently becomes a transient one, and a dead
+       beta multiplier or a loop without a 0 dB crossing can read as a pass.
+     - risks false passes of bias_start and storage_loop_pm
+     - Live point from .nodeset with the transient fallback off; the startup
+       testbench fails when it does not converge; the loop measure fails without a
+       crossing; the start-up device's current at the live point is printed.
+     - bias_start, bias_start_current, storage_loop_pm; the planted fault that
+       cuts the start-up device; tests of the loop measure.
+   * - R7
+     - Slot 10 seemed to erase the stored offsets.
+     - none
+     - No fault: C1 and C2 store the zero-input state in slot 11, after slot 10.
+     - offset prints raw_mv beside the residual.
+   * - R8
+     - In the low-power range the devices run in weak inversion, so the fast
+       range's transconductance ratios do not carry over.
+     - minor
+     - Budgets and figures for each range.
+     - offset_residual_lp, current_lp, storage_loop_pm in both ranges.
+   * - R9
+     - The CI run risks the 120-minute limit, led by low-power whole-channel
+       decisions.
+     - risks every landing
+     - One low-power whole-channel decision was timed first (60 to 75 s at
+       typical). The trip searches run with phases from sources instead of the
+       160 MHz clock.
+     - CI wall time recorded in the README.
+   * - R10
+     - M1 and M2 leave saturation at 0.90 V common mode, 1.08 V and 105 C.
+     - risks decide_1mv outside CI
+     - The headroom inequalities print this case and show it missed.
+     - decide at ss and ff, 1.08 V, 105 C, not run yet.
+   * - S1
+     - The gap between EQ and S9 S10 opening had no maximum, and the positive loop
+       regenerates EQ's charge error during it.
+     - risks offset_residual
+     - 200 to 600 ps, made only in haboc_drivers by a long-channel delay chain;
+       the offset testbench drives its phases through haboc_drivers.
+     - eq_to_cross_gap (230 to 536 ps over five corners in the drivers testbench).
+   * - S2
+     - Tap memory was budgeted only at the string ends, where the tree is fast,
+       and the 1 mV input came only from the helpful side.
+     - risks decide_1mv
+     - R_tap Ctap at most 10 ns over every code, string included.
+     - tap_settling; decide at code 32 with 1 mV after 250 mV of the same sign
+       and of the opposite sign.
+   * - S3
+     - The supply step came only at the strobe, after the most sensitive time.
+     - risks supply_step
+     - The step comes 3 ns before the strobe and at the strobe, up and down, in
+       both ranges, and the largest shift is judged.
+     - supply_step.
+   * - S4
+     - The threshold code could change during a comparison.
+     - risks function_typical
+     - haboc_seq takes the code pins at the edge that raises valid and applies
+       them at the next slot 0.
+     - decide and channel, which change codes between decisions.

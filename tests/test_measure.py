@@ -1,0 +1,300 @@
+# ============================================================================
+# test_measure.py
+# Tests of the benches' measurement code
+# ============================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.2
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+    path.write_text(text + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Waveform tables
+# ----------------------------------------------------------------------------
+
+def test_table_strips_voltage_wrapper(tmp_path):
+    path = write_table(tmp_path / "w.txt", {"time": np.arange(3.0), "v(dout)": np.array([0, 1, 2.0])})
+    assert list(measure.load_table(path)) == ["time", "dout"]
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "time dout\n0 1\n1 x\n2 3\n",          # not a number
+    "time dout\n0 1\n1\n2 3\n",            # short row
+    "dout time\n0 1\n1 2\n2 3\n",          # time not first
+    "time dout\n0 1\n2 2\n1 3\n",          # time runs backwards
+    "time dout\n0 1\n1 nan\n2 3\n",        # not finite
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(path)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.column({"time": np.arange(3.0)}, "dout")
+
+
+# ----------------------------------------------------------------------------
+# Crossings, averages and worst values
+# ----------------------------------------------------------------------------
+
+def test_crossings_of_a_ramp_by_edge():
+    time = np.linspace(0, 4e-9, 401)
+    value = np.where(time < 2e-9, time / 2e-9, 2 - time / 2e-9)
+    assert measure.crossings(time, value, 0.25, "rise") == pytest.approx([0.5e-9])
+    assert measure.crossings(time, value, 0.25, "fall") == pytest.approx([3.5e-9])
+
+
+def test_crossings_refuse_an_unknown_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(np.arange(3.0), np.arange(3.0), 1, "both")
+
+
+def test_average_of_a_square_wave():
+    time = np.array([0, 1, 1, 3, 3, 4.0])
+    value = np.array([3, 3, 1, 1, 3, 3.0])
+    # 3 for one unit, 1 for two, 3 for one: 2 on average, 1.5 over the first two units
+    assert measure.average(time, value, 0, 4) == pytest.approx(2.0)
+    assert measure.average(time, value, 0, 2) == pytest.approx(2.0)
+    assert measure.average(time, value, 1.5, 2.5) == pytest.approx(1.0)
+
+
+def test_average_outside_the_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average(np.arange(3.0), np.arange(3.0), 1, 5)
+
+
+@pytest.mark.parametrize("values", [[0.3, -1.2, 0.9], [0.9, -1.2, 0.3], [-1.2, 0.9, 0.3]])
+def test_worst_keeps_sign_in_any_order(values):
+    assert measure.worst(values) == -1.2
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, math.nan])
+
+
+# ----------------------------------------------------------------------------
+# Decisions
+# ----------------------------------------------------------------------------
+
+def decision_waveform(overdrives, douts, code=32, period=100e-9):
+    """A channel waveform with one decision per period, strobe at 80% and valid at 95%."""
+    step = 0.1e-9
+    time = np.arange(0, period * len(overdrives) + period / 2, step)
+    strobe, valid, dout, vin = (np.zeros_like(time) for _ in range(4))
+    threshold = 0.65 + code * 0.25 / 64
+    level = 0
+    for index, (overdrive, bit) in enumerate(zip(overdrives, douts)):
+        start = index * period
+        inside = (time >= start) & (time < start + period)
+        vin[inside] = threshold + overdrive
+        strobe[(time >= start + 0.8 * period) & (time < start + period)] = VDD
+        valid[(time >= start + 0.95 * period) & (time < start + period)] = VDD
+        dout[(time >= start + 0.85 * period) & (time < start + 0.85 * period + period)] = VDD * bit
+        level = bit
+    dout[time >= period * len(overdrives) + 0.85 * period] = VDD * level
+    columns = {"time": time, "strobe": strobe, "valid": valid, "dout": dout, "vin": vin,
+               "vref_lo": np.full_like(time, 0.65), "vref_hi": np.full_like(time, 0.90)}
+    for bit in range(6):
+        columns[f"code{bit}"] = np.full_like(time, VDD * (code >> bit & 1))
+    return columns
+
+
+def test_decisions_are_judged_against_the_code():
+    table = decision_waveform([2e-3, -2e-3, 5e-3, -0.5e-3], [1, 0, 0, 1])
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    # the first decision has no earlier valid, so it is left out
+    assert [one.overdrive for one in found] == pytest.approx([-2e-3, 5e-3, -0.5e-3], abs=1e-9)
+    assert [one.code for one in found] == [32, 32, 32]
+    wrong, judged, bad = measure.count_errors(found)
+    # the -0.5 mV decision lies inside the resolution and is not judged
+    assert (wrong, judged) == (1, 2)
+    assert bad[0].overdrive == pytest.approx(5e-3)
+
+
+def test_swapped_sign_is_an_error():
+    table = decision_waveform([2e-3, 2e-3, -2e-3], [1, 0, 1])
+    wrong, judged, _ = measure.count_errors(measure.decisions(table, VDD, measure.CODE_PINS))
+    assert (wrong, judged) == (2, 2)
+
+
+def test_decisions_need_two_valid_pulses():
+    table = decision_waveform([2e-3], [1])
+    with pytest.raises(measure.MeasureError):
+        measure.decisions(table, VDD, measure.CODE_PINS)
+
+
+def test_delay_from_strobe_to_dout():
+    table = decision_waveform([-0.25, 10e-3, -10e-3], [0, 1, 0])
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    # dout moves at 85% of the period, the strobe at 80%: 5 ns
+    assert measure.delays(table, found, VDD, 10e-3) == pytest.approx([5e-9, 5e-9], abs=0.2e-9)
+
+
+def test_delay_of_a_wrong_decision_fails():
+    table = decision_waveform([-0.25, 10e-3, -10e-3], [0, 0, 0])
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    with pytest.raises(measure.MeasureError):
+        measure.delays(table, found, VDD, 10e-3)
+
+
+def test_decision_average_of_current():
+    table = decision_waveform([1e-3] * 5, [1] * 5)
+    # 10 uA in decisions 0 and 1, 20 uA afterwards
+    table["idda"] = np.where(table["time"] < 195e-9, 10e-6, 20e-6)
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    assert measure.decision_average(table, found, "idda", 2, 2) == pytest.approx(20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_average(table, found, "idda", 3, 5)
+
+
+# ----------------------------------------------------------------------------
+# Trip search
+# ----------------------------------------------------------------------------
+
+def comparator(trip, gain=1.5):
+    calls = []
+
+    def decide(offset):
+        calls.append(offset)
+        return int(offset > trip), gain * (trip - offset)
+
+    return decide, calls
+
+
+@pytest.mark.parametrize("trip", [-2.37e-3, 0.0, 1.11e-3])
+def test_trip_search_finds_the_trip(trip):
+    decide, _ = comparator(trip)
+    found = measure.trip_search(lambda offset: decide(offset)[0], -4e-3, 4e-3, 0.05e-3)
+    assert found == pytest.approx(trip, abs=0.05e-3)
+
+
+def test_trip_search_fails_on_a_stuck_comparator():
+    with pytest.raises(measure.MeasureError):
+        measure.trip_search(lambda offset: 1, -4e-3, 4e-3, 0.05e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_search(lambda offset: int(offset < 0), -4e-3, 4e-3, 0.05e-3)
+
+
+def test_trip_bracket_takes_a_confirmed_estimate():
+    decide, calls = comparator(0.83e-3)
+    assert measure.trip_bracket(decide, -3e-3, 3e-3, 0.1e-3) == pytest.approx(0.83e-3, abs=0.05e-3)
+    assert len(calls) == 4
+
+
+def test_trip_bracket_falls_back_when_the_estimate_is_wrong():
+    # the imbalance lies: it crosses zero 1 mV away from the real trip point
+    def decide(offset):
+        return int(offset > 0.5e-3), 1.5 * (-0.5e-3 - offset)
+
+    assert measure.trip_bracket(decide, -3e-3, 3e-3, 0.1e-3) == pytest.approx(0.5e-3, abs=0.1e-3)
+
+
+def test_trip_bracket_walks_to_a_trip_beside_the_estimate():
+    # the imbalance crosses zero 0.15 mV below the real trip point
+    calls = []
+
+    def decide(offset):
+        calls.append(offset)
+        return int(offset > 0.4e-3), 1.5 * (0.25e-3 - offset)
+
+    assert measure.trip_bracket(decide, -3e-3, 3e-3, 0.2e-3) == pytest.approx(0.4e-3, abs=0.1e-3)
+    assert len(calls) == 5
+
+
+def test_trip_bracket_fails_on_a_stuck_comparator():
+    with pytest.raises(measure.MeasureError):
+        measure.trip_bracket(lambda offset: (0, 1.0), -3e-3, 3e-3, 0.1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain, on a circuit of known loop gain
+# ----------------------------------------------------------------------------
+
+def known_loop(tmp_path, gain, first_pole, second_pole):
+    deck = (CASES / "tian_loop.sp").read_text().format(
+        gain=gain, c1=1 / (2 * math.pi * 1e3 * first_pole), c2=1 / (2 * math.pi * 1e3 * second_pole))
+    (tmp_path / "loop.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, check=True, capture_output=True)
+    table = measure.load_table(tmp_path / "loop.txt")
+    runs = [measure.column(table, f"real({part})") + 1j * measure.column(table, f"imag({part})")
+            for part in ("v1", "i1", "v2", "i2")]
+    return measure.column(table, "frequency"), measure.tian(*runs)
+
+
+def analytic_margin(gain, first_pole, second_pole):
+    frequency = np.logspace(3, 11, 200001)
+    loop = gain / (1 + 1j * frequency / first_pole) / (1 + 1j * frequency / second_pole)
+    index = np.argmin(abs(abs(loop) - 1))
+    return 180 + np.degrees(np.angle(loop[index]))
+
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_tian_probe_gives_the_known_margin(tmp_path):
+    frequency, loop = known_loop(tmp_path, 10, 1e6, 10e6)
+    margin, at = measure.phase_margin(frequency, loop)
+    # the probe's load of 100 kohm against 1 kohm trims the gain by 1%
+    assert margin == pytest.approx(analytic_margin(9.9, 1e6, 10e6), abs=1.0)
+    assert at == pytest.approx(7.4e6, rel=0.1)
+
+
+@needs_ngspice
+def test_loop_without_crossing_fails(tmp_path):
+    frequency, loop = known_loop(tmp_path, 0.5, 1e6, 10e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop)
+
+
+def test_margin_of_a_garbled_loop_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(np.array([1.0, 2.0]), np.array([np.nan, 1.0]))
+
+
+# ----------------------------------------------------------------------------
+# ngspice in pipe mode
+# ----------------------------------------------------------------------------
+
+@needs_ngspice
+def test_pipe_session_reads_values_and_reports_errors(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nV1 in 0 1.0\nR1 in out 1k\nR2 out 0 3k\n.end\n")
+    spice = measure.Ngspice(deck, tmp_path / "divider.log")
+    try:
+        spice.command("op")
+        assert spice.value("v(out)") == pytest.approx(0.75)
+        with pytest.raises(measure.MeasureError):
+            spice.value("v(nothere)")
+    finally:
+        spice.close()
