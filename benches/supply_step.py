@@ -10,8 +10,8 @@ and 1 nH; sources play the sequencer's outputs. The step is 50 mV with 1 ns edge
 up and down, at codes 0 and 63. In the fast range it comes 3 ns before the strobe,
 where Gm1 still settles on the input, and at the strobe; in the low-power range it
 comes 3 ns before the strobe only, to keep the run within CI time. Each run starts
-from the operating point of slot 10, where A, B, E and F are equalised, and ends
-half way through slot 14, so a shift is the difference of two such runs. The shift
+from the operating point of slot 9, before EQ closes, and ends at the end of slot 14,
+before valid rises, so a shift is the difference of two such runs. The shift
 is printed as a magnitude for every case.
 """
 
@@ -25,8 +25,10 @@ STEP_V = 0.05
 WINDOW_MV = 3.0
 RESOLUTION_MV = 0.2
 
-# slot 11 starts a quarter slot into the run
-START = 0.25
+# Slot 11 starts a slot and a quarter into the run. An operating point taken with EQ
+# closed can hold A and B near the supply in the low-power range, a state that the
+# sequence never reaches, so the run starts before EQ closes.
+START = 1.25
 
 # step times in slots from the start of slot 11: late in slot 12, and at the strobe; the
 # low-power range runs only the late step, where Gm1 still settles on the input
@@ -48,12 +50,12 @@ Vrhi vrhi_src 0 {{vref_hi}}
 Rrhi vrhi_src vref_hi 10
 
 * ----------------------------------------------------------------------------
-* Sequencer outputs from slot 10
+* Sequencer outputs from slot 9
 * ----------------------------------------------------------------------------
 
 .param s11={start}*slot s12={{s11+slot}} s13={{s11+2*slot}}
 Vaz    az     0 pwl(0 {{vdd}} {{s11}} {{vdd}} {{s11+edge}} 0)
-Veq    eq     0 pwl(0 {{vdd}} {{s12}} {{vdd}} {{s12+edge}} 0)
+Veq    eq     0 pwl(0 0 {{s11-slot}} 0 {{s11-slot+edge}} {{vdd}} {{s12}} {{vdd}} {{s12+edge}} 0)
 Vcross cross  0 pwl(0 0 {{s11}} 0 {{s11+edge}} {{vdd}} {{s12}} {{vdd}} {{s12+edge}} 0 {{s13}} 0 {{s13+edge}} {{vdd}})
 Vtap   tap    0 pwl(0 {{vdd}} {{s12}} {{vdd}} {{s12+edge}} 0)
 Vsam   sample 0 pwl(0 0 {{s12}} 0 {{s12+edge}} {{vdd}})
@@ -111,7 +113,7 @@ def main():
                     strobe = (START + 2) * slot
 
                     def decide(offset):
-                        decision, seen = spice.decide("vos", offset, slot / 50, strobe + 1.5 * slot,
+                        decision, seen = spice.decide("vos", offset, slot / 50, strobe + 2 * slot,
                                                       probes=[("ab", strobe + 0.1 * slot)], supply="vsup")
                         return decision, seen["ab"]
 

@@ -118,8 +118,10 @@ its fix or its run is not in place yet.
    * - S3
      - The supply step came only at the strobe, after the most sensitive time.
      - risks supply_step
-     - The step comes 3 ns before the strobe and at the strobe, up and down, in
-       both ranges, and the largest shift is judged.
+     - The step comes 3 ns before the strobe and at the strobe in the fast range,
+       and 3 ns before the strobe in the low-power range, up and down, and the
+       largest shift is judged. Each run starts in slot 9 from the auto-zero
+       state. Steps earlier in slot 12 are not run.
      - supply_step.
    * - S4
      - The threshold code could change during a comparison.

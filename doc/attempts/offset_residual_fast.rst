@@ -4,7 +4,7 @@ Residual offset, fast range
 The specification's limit is abs(mean) + 3 sigma of at most 2 mV over 40 mismatch
 samples at typical and at slow_cold. Every figure below comes from the offset
 testbench (trip search on dout, schematic, phases through haboc_drivers) at
-typical.
+typical, except where a row names slow_cold.
 
 1 Analysis
 ----------
@@ -57,27 +57,28 @@ The table below lists each attempt with the change and the figures it gave.
    * - 4
      - As attempt 3, with each follower's sink at four units (20 uA) instead of
        two, so that the storage plates follow A1 and B1 faster in slot 11
-     - 4
-     - -0.55
-     - 0.60
-     - 2.34
+     - 40
+     - -0.52
+     - 0.85
+     - 3.07
    * - 4, slow_cold
      - the same design at slow_cold
-     - 8
-     - +0.55
-     - 1.12
-     - 3.91
+     - 40
+     - +0.62
+     - 1.79
+     - 5.99; one sample gave +9.07 mV
 
 Attempt 2 also moved the low-power mean from -0.76 mV to about -1.4 mV, so it was
-taken back. Attempt 4 is the design now. Its low-power residual over the same
-samples is -0.70 mV mean and 0.31 mV sigma at typical (1.61 mV), and -0.14 mV mean
-and 0.60 mV sigma at slow_cold (1.95 mV). The sign-off run's 40 samples replace
-these figures in the README.
+taken back. Attempt 4 is the design now. Attempts 1 to 3 and the first figures of
+attempt 4 came from development runs of the offset testbench on fewer samples.
+The attempt-4 rows give the 40 samples of the first complete sign-off run
+(schematic). In that run the slot-11 drift of A - B had a sigma of 0.69 mV at
+typical and 2.23 mV at slow_cold, where it reached 4.2 mV in single samples.
 
 3 Next steps
 ------------
 
-At slow_cold the A - B drift in slot 11 reaches 3.8 mV in single samples, so slot
+At slow_cold the A - B drift in slot 11 reaches 4.2 mV in single samples, so slot
 11 is close to latching there, as the bound R_EQ (C + Cg)(K - 1) below C_A/gm56
 warns. The next attempt lowers K at slow_cold and the capacitance on A and B (M3,
 M4 and the injection devices are 24 um wide), and raises gm12 towards

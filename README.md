@@ -33,8 +33,9 @@ RESULTS
 
 The bias is a beta multiplier with a 167 kohm rppd resistor and a start-up circuit,
 whose range banks give the core a unit current of 5 uA in the fast range and
-0.75 uA in the low-power range at typical. Every tail and sink of the core repeats
-the bank's unit device. The string has 64 rppd units of about 66 ohm and draws
+0.6 uA in the low-power range at typical. Every tail and sink of the core repeats
+the bank's unit device. In the low-power range the copies run in weak inversion at
+a larger drain voltage than the diode, so they carry about 0.8 uA. The string has 64 rppd units of about 66 ohm and draws
 about 58 uA from the references at typical, which is not part of the supply
 current. Its tree's n-wells sit at `vref_hi`, so a supply step does not reach the
 tap through them.
