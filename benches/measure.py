@@ -298,7 +298,7 @@ class Ngspice:
         self.log = open(log, "w")
         # Without line buffering ngspice holds its answer in the pipe and both sides wait.
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1, env=os.environ.copy())
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1, env={**os.environ, "OMP_NUM_THREADS": "1"})
         self.command("echo loaded")
 
     def command(self, text):

@@ -22,7 +22,7 @@ from pathlib import Path
 import measure
 
 STEP_V = 0.05
-WINDOW_MV = 3.0
+WINDOW_MV = 8.0
 RESOLUTION_MV = 0.2
 
 # Slot 11 starts a slot and a quarter into the run. An operating point taken with EQ
@@ -44,6 +44,9 @@ DECK = """HABOC supply step, one corner
 Vsup sup_src 0 pwl(0 {{vdd}} {{when}} {{vdd}} {{when+rise}} {{vdd+step}})
 Rsup sup_src sup_l 2
 Lsup sup_l vsup 1n
+* The resistor damps the inductor's resonance with the few fF at its node, which
+* stopped the solver at fast_hot. It is 100 ohm against 2 ohm of the inductor at 300 MHz.
+Rdamp sup_l vsup 100
 Vrlo vrlo_src 0 {{vref_lo}}
 Rrlo vrlo_src vref_lo 10
 Vrhi vrhi_src 0 {{vref_hi}}
@@ -84,7 +87,7 @@ XLAT  sn rn dout vsup 0 haboc_srlatch
 Cdout dout 0 50f
 
 .ic v(xlat.q)=0 v(xlat.qb)={{vdd}}
-.options method=gear noinit rshunt=1e12
+.options method=gear reltol=1e-4 noinit rshunt=1e12
 .end
 """
 

@@ -21,3 +21,15 @@ carry almost no current, and A - B grew by only 5 mV in the 125 ns after the
 strobe. A run that starts in slot 9, with EQ open, keeps A and B near 0.85 V
 through slots 10 and 11 and decides 3 mV within 40 ns. Fix: the runs start in
 slot 9, as in the offset testbench.
+
+At fast_hot one run of the supply-step testbench stopped with a time step too
+small at the node between the 2 ohm resistor and the 1 nH inductor, while the
+latch switched. A relative tolerance of 1e-4, as in the offset testbench, passed
+that run, but a low-power run stopped in the same way. The node rings at the
+resonance of the inductor with the few fF on it, far above the 1 ns edge. Fix: a
+100 ohm resistor across the inductor damps it, and it changes the supply's
+impedance by about 0.02 % at 300 MHz. A replay of the failing commands passes.
+
+At slow_cold a trip point moved by more than the search window of 3 mV when the
+supply stepped at the strobe. The window is now 8 mV, so the testbench reports
+that shift instead of stopping.
