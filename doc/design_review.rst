@@ -107,7 +107,8 @@ its fix or its run is not in place yet.
      - risks offset_residual
      - 200 to 600 ps, made only in haboc_drivers by a long-channel delay chain;
        the offset testbench drives its phases through haboc_drivers.
-     - eq_to_cross_gap (230 to 536 ps over five corners in the drivers testbench).
+     - eq_to_cross_gap (294 to 455 ps at typical, slow_cold and fast_hot in the
+       drivers testbench, whole CI run).
    * - S2
      - Tap memory was budgeted only at the string ends, where the tree is fast,
        and the 1 mV input came only from the helpful side.

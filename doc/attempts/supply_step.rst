@@ -9,7 +9,9 @@ the supply-step testbench (trip search on dout, schematic, runs from slot 9).
 ----------
 
 The table below gives the shifts of the first design at slow_cold, in mV, for
-each step time, sign and code. At typical the largest shift is 0.94 mV.
+each step time, sign and code, from the whole CI run of 2026-12-25 on a clean
+clone of commit 1d8d1e5. In the same run the largest shift is 0.97 mV at typical
+and 0.53 mV at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +24,10 @@ each step time, sign and code. At typical the largest shift is 0.94 mV.
      - Code 63, down
    * - fast
      - 3 ns before the strobe
-     - -0.20
-     - +1.62
-     - -0.43
-     - +3.75
+     - -0.19
+     - +1.50
+     - -0.42
+     - +3.76
    * - fast
      - at the strobe
      - -2.46
@@ -34,9 +36,9 @@ each step time, sign and code. At typical the largest shift is 0.94 mV.
      - +3.09
    * - low-power
      - 3 ns before the strobe
-     - -0.56
-     - +0.43
-     - -0.33
+     - -0.52
+     - +0.41
+     - -0.31
      - +0.19
 
 2 Analysis

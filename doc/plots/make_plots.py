@@ -6,7 +6,7 @@
 """Draw the datasheet's plots from the files that 'signoff run signoff/haboc.toml' leaves.
 
 It needs matplotlib, which the rest of the project does not. The plots name the run
-they come from in their titles; all are schematic figures.
+they come from in their titles (the testbench and corner); all are schematic figures.
 """
 
 import argparse

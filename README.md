@@ -27,7 +27,52 @@ offsets of both stages are stored at the output.
 
 ## 2 Results
 
-RESULTS
+Every figure below was printed by one whole run of `.ci/run` on a clean clone of
+commit 1d8d1e5 on 2026-12-25 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
+OPEN). Every figure comes from the schematic: no part of the channel is drawn or
+extracted yet, so the rows whose limit names the extracted core are not signed off
+on their own terms even where the schematic meets them. The corner is the one
+where the figure is worst; "all" means typical, slow_cold and fast_hot.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| `decide_1mv` | 0 wrong decisions | 0 of 24 at each corner (tap error at the strobe at most 0.46 mV) | all | schematic | met on the schematic; extracted core pending |
+| `function_typical` | 0 wrong decisions | 0 of 28 | typical | schematic | met |
+| `delay_10mv` | at most 15 ns | 8.92 ns (8.53 ns the other sign) | slow_cold | schematic | met on the schematic; extracted core pending |
+| `rate_20msps` (stretch) | 0 wrong decisions | 2 of 12 | typical | schematic | missed, stretch row |
+| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | -4.75 to +5.99 mV (mean +0.62, sigma 1.79); typical -3.07 to +2.03 mV | slow_cold | schematic | pending |
+| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | -2.41 to +1.99 mV (mean -0.21, sigma 0.73); typical -1.74 to +0.34 mV | slow_cold | schematic | pending |
+| `offset_raw` (printed only) | none | -20.16 to +19.61 mV typical; -22.71 to +22.04 mV slow_cold | typical, slow_cold | schematic | printed |
+| `supply_step` | at most 2 mV | 3.76 mV (fast range, code 63, 50 mV down 3 ns before the strobe); 0.97 mV typical, 0.53 mV fast_hot | slow_cold | schematic | pending |
+| `current_fast` | at most 140 uA | 122.0 uA | typical | schematic | met |
+| `current_lp` | at most 20 uA | 18.86 uA | typical | schematic | met |
+| `storage_loop_pm` | at least 45 deg | 102.6 deg (fast range); 116.9 deg slow_cold, 126.8 deg typical | fast_hot | schematic | met |
+| `bias_start` | 0.95 to 1.05 | 0.9997 to 1.0001 | all | schematic | met |
+| `bias_start_current` | at least 0.1 uA | 0.320 uA | slow_cold | schematic | met |
+| `model_delay` | at most 20 % | none | | | pending: the model is not built |
+| `model_noise` (stretch) | at most 300 uV | none | | | pending: the model is not built |
+| `sequencer_bench` | 0 failed checks | none | | | pending: not built |
+| `sequencer_reset` | 0 unknown outputs | none | | | pending: not built |
+| `flow_violations` | 0 | none | | | pending: the flow is not run |
+| `flow_slack` | at least 0 ns | none | | | pending: the flow is not run |
+| `eq_to_cross_gap` (own) | 200 to 600 ps | 294 to 455 ps | fast_hot to slow_cold | schematic | met |
+| `driver_timing` (own) | 0 gaps out of bounds | 0 | all | schematic | met |
+| `tap_settling` (own) | at most 6.6 kohm | 3.88 kohm | slow_cold | schematic | met |
+| planted fault `startup_cut` | caught by `bias_start` | caught | | schematic | met |
+
+The open items and their reasons are in `signoff/pending`; the attempts at the
+missed rows are recorded in `doc/attempts/`. The offset bench also prints the drift
+of A - B during slot 11: its 3 sigma band is -2.29 to +1.83 mV in the fast range at
+typical and -6.85 to +6.54 mV at slow_cold, which is where the residual offset
+comes from.
+
+The two plots below were drawn by `doc/plots/make_plots.py` from the files of the
+same run: every decision of the channel testbench at typical, and the residual
+offsets of the 40 mismatch samples at typical in both ranges.
+
+![Channel decisions at typical](doc/plots/channel_typical.png)
+
+![Residual offset at typical](doc/plots/offset_typical.png)
 
 ## 3 Reference, string and area
 
@@ -43,7 +88,18 @@ tap through them.
 The table below gives the figures of the bias and the string, from schematic
 runs of the startup and ladder testbenches.
 
-LADDER
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| beta-multiplier reference current, both ramps and ranges | 0.489 uA | 0.320 uA | 0.734 uA |
+| start-up device current at the live point, fast / low-power range | 1.5e-5 nA / 1.5e-5 nA | 4.8e-11 nA / 4.8e-11 nA | 0.084 nA / 0.084 nA |
+| string current from the references | 58.5 uA | 54.1 uA | 64.0 uA |
+| tap error against the ideal division at codes 0, 21, 32, 42 and 63, largest | 0.58 mV | 0.54 mV | 0.67 mV |
+| integral non-linearity | 0.0016 LSB | 0.0004 LSB | 0.013 LSB |
+| largest tap source resistance over all 64 codes | 2.68 kohm | 3.88 kohm | 2.14 kohm |
+| tap settling to 0.1 mV after a code step (63 to 0, 0 to 63, to 32), slowest | 48.0 ns | 55.6 ns | 40.5 ns |
+| tap kick from a 50 mV supply step at codes 0 and 63, peak | 0.31 mV | 0.23 mV | 0.37 mV |
+
+These figures are from the `startup` and `ladder` testbenches in the same CI run.
 
 The area is reported once the core is drawn.
 
@@ -117,4 +173,8 @@ the pending list `signoff/pending`.
 PyPI into `build/venv`, builds everything, runs `make test`, then `signoff run` on
 every configuration, and prints `signoff/pending`.
 
-CI
+The whole of `.ci/run` on a clean clone took 60 minutes of wall time on this
+machine on 2026-12-25 (its own last line, `ci: wall time 60 minutes`); the load
+average stood near 8 while the benches ran. The offset bench's 80 mismatch samples and the
+supply-step bench's 36 trip searches take most of it. This is more than the
+plan's budget of 150 core-minutes for the whole run, and cutting it is open work.
