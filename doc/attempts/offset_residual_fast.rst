@@ -72,7 +72,8 @@ Attempt 2 also moved the low-power mean from -0.76 mV to about -1.4 mV, so it wa
 taken back. Attempt 4 is the design now. Attempts 1 to 3 and the first figures of
 attempt 4 came from development runs of the offset testbench on fewer samples.
 The attempt-4 rows give the 40 samples of the first complete sign-off run
-(schematic). In that run the slot-11 drift of A - B had a sigma of 0.69 mV at
+(schematic); the CI run of 2026-12-25 on commit 1d8d1e5 gave the same figures.
+In that run the slot-11 drift of A - B had a sigma of 0.69 mV at
 typical and 2.23 mV at slow_cold, where it reached 4.2 mV in single samples.
 
 3 Next steps

@@ -35,11 +35,18 @@ The table below lists each attempt with the change and the figures it gave over
      - 2.23
    * - 2
      - Low-power bank at 0.6 uA a unit, which brings the low-power supply current
-       within its limit (offset testbench alone)
+       within its limit (offset testbench alone; the CI run of 2026-12-25 on commit 1d8d1e5 gave the
+       same slow_cold figures)
      - slow_cold
      - -0.21
      - 0.73
      - 2.41
+   * - 2
+     - the same, in the CI run of 2026-12-25 on commit 1d8d1e5
+     - typical
+     - -0.70
+     - 0.35
+     - 1.74
 
 Attempt 2 was made for the supply current, and it cost 0.18 mV here. At slow_cold
 the slot-11 drift of A - B had a sigma of 1.04 mV (attempt 1) and 1.05 mV

@@ -1,7 +1,9 @@
 Testbench windows
 =================
 
-Two testbenches gave no figure in the first sign-off run at typical.
+Two testbenches gave no figure in the first sign-off run at typical (schematic).
+The figures below come from that run and from single-testbench runs of the
+schematic made while fixing it.
 
 The supply-step testbench read dout half way through slot 14. At 3 mV of input
 its decision came 11.7 ns after the strobe, so the trip search saw no change of

@@ -3,7 +3,7 @@ Restorer threshold
 
 The first restorer compared each of A and B with a fixed fraction of its own
 diode load's current. It never fired on 1 mV decisions, although A - B
-regenerated to 0.56 V (development bench, typical).
+regenerated to 0.56 V (development bench, typical, schematic).
 
 Cause: the falling side stays on its diode load and drops only about 150 mV,
 while the rising side moves 400 mV towards the supply. The common mode of A and

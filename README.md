@@ -80,9 +80,10 @@ The bias is a beta multiplier with a 167 kohm rppd resistor and a start-up circu
 whose range banks give the core a unit current of 5 uA in the fast range and
 0.6 uA in the low-power range at typical. Every tail and sink of the core repeats
 the bank's unit device. In the low-power range the copies run in weak inversion at
-a larger drain voltage than the diode, so they carry about 0.8 uA. The string has 64 rppd units of about 66 ohm and draws
-about 58 uA from the references at typical, which is not part of the supply
-current. Its tree's n-wells sit at `vref_hi`, so a supply step does not reach the
+a larger drain voltage than the diode, so they carry about 0.8 uA (an operating
+point of the schematic in auto-zero at typical). The string has 64 rppd units of
+about 66 ohm and draws 58.5 uA from the references at typical (table below),
+which is not part of the supply current. Its tree's n-wells sit at `vref_hi`, so a supply step does not reach the
 tap through them.
 
 The table below gives the figures of the bias and the string, from schematic
