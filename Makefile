@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/dev_%.toml,$(CONFIGS))
 
-.PHONY: all rtl tables benches check-benches sim test signoff clean
+.PHONY: all rtl tables benches check-benches sim test signoff clean crossings
 
 all: rtl tables
 
@@ -48,5 +48,49 @@ test: rtl check-benches
 signoff: rtl
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
+# ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+.PHONY: layout layout-lvs layout-rules layout-plot
+
+KIT_PYTHON ?= $(PYTHON_EXE)
+KIT_TECH   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+LAYOUT_GDS := build/layout/haboc_core.gds
+LAYOUT_SCHEMATIC ?= cells/haboc_core.spice
+
+layout:
+	$(PYTHON) layout/haboc_core.py --out $(LAYOUT_GDS)
+
+# The kit's LVS exits 0 on a mismatch, so its log is read for the verdict.
+layout-lvs: layout
+	test -n "$(KIT_PYTHON)"
+	rm -rf build/layout/lvs && mkdir -p build/layout/lvs
+	$(PYTHON) layout/lvs_netlist.py $(LAYOUT_SCHEMATIC) build/layout/lvs/haboc_core.spice
+	$(KIT_PYTHON) $(KIT_TECH)/lvs/run_lvs.py --layout=$(LAYOUT_GDS) \
+		--netlist=build/layout/lvs/haboc_core.spice --topcell=haboc_core \
+		--run_mode=deep --run_dir=build/layout/lvs > build/layout/lvs/run.log 2>&1
+	grep -q "Congratulations! Netlists match." build/layout/lvs/haboc_core.log || \
+		{ tail -n 20 build/layout/lvs/run.log; exit 1; }
+	@echo "layout-lvs: haboc_core matches $(LAYOUT_SCHEMATIC)"
+
+layout-rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUT_GDS)
+
+layout-plot: layout
+	klayout -zz -rd gds=$(LAYOUT_GDS) -rd png=doc/plots/layout_core.png -r doc/plots/draw_layout.py
+
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ----------------------------------------------------------------------------
+
+# Each block's shortest testbench at the crossings of benches/crossings.toml;
+# decide covers the core at a 0.90 V common mode with 1.08 V at 105 C.
+CROSSINGS       := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+CROSSING_BENCHES := startup ladder drivers loop delay decide
+
+crossings: rtl
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings

@@ -53,26 +53,26 @@ Xload_slow_low vdda_slow_low nbias_slow_low 0 0 sg13_lv_nmos w=72u l=1u ng=18 ad
 * ----------------------------------------------------------------------------
 
 * Every node is set, because Newton from a partial nodeset runs into NaN in
-* the PSP model. The values are those of typical, except the low-power bias
-* node, which is set between its typical and slow_cold values.
-.nodeset v(vdda_quick_fast)={vdd} v(nbias_quick_fast)=0.31 v(xquick_fast.kick)=0.01
-.nodeset v(xquick_fast.ngate)=0.25 v(xquick_fast.pgate)={vdd-0.43}
-.nodeset v(xquick_fast.source)=0.08 v(xquick_fast.pull)={vdd-0.1}
-.nodeset v(xquick_fast.pull2)=0.975 v(xquick_fast.fastdrain)=0.32 v(xquick_fast.slowdrain)={vdd}
+* the PSP model. The values lie between those of typical and slow_cold, since
+* Newton from typical values ran into NaN at ss, 1.08 V, -40 C with bcs passives.
+.nodeset v(vdda_quick_fast)={vdd} v(nbias_quick_fast)=0.34 v(xquick_fast.kick)=0.01
+.nodeset v(xquick_fast.ngate)=0.29 v(xquick_fast.pgate)={vdd-0.47}
+.nodeset v(xquick_fast.source)=0.07 v(xquick_fast.pull)={vdd-0.1}
+.nodeset v(xquick_fast.pull2)=0.975 v(xquick_fast.fastdrain)=0.36 v(xquick_fast.slowdrain)={vdd}
 
 .nodeset v(vdda_quick_low)={vdd} v(nbias_quick_low)=0.26 v(xquick_low.kick)=0.01
-.nodeset v(xquick_low.ngate)=0.25 v(xquick_low.pgate)={vdd-0.43}
-.nodeset v(xquick_low.source)=0.08 v(xquick_low.pull)={vdd-0.1}
+.nodeset v(xquick_low.ngate)=0.29 v(xquick_low.pgate)={vdd-0.47}
+.nodeset v(xquick_low.source)=0.07 v(xquick_low.pull)={vdd-0.1}
 .nodeset v(xquick_low.pull2)=0.975 v(xquick_low.fastdrain)={vdd} v(xquick_low.slowdrain)=0.26
 
-.nodeset v(vdda_slow_fast)={vdd} v(nbias_slow_fast)=0.31 v(xslow_fast.kick)=0.01
-.nodeset v(xslow_fast.ngate)=0.25 v(xslow_fast.pgate)={vdd-0.43}
-.nodeset v(xslow_fast.source)=0.08 v(xslow_fast.pull)={vdd-0.1}
-.nodeset v(xslow_fast.pull2)=0.975 v(xslow_fast.fastdrain)=0.32 v(xslow_fast.slowdrain)={vdd}
+.nodeset v(vdda_slow_fast)={vdd} v(nbias_slow_fast)=0.34 v(xslow_fast.kick)=0.01
+.nodeset v(xslow_fast.ngate)=0.29 v(xslow_fast.pgate)={vdd-0.47}
+.nodeset v(xslow_fast.source)=0.07 v(xslow_fast.pull)={vdd-0.1}
+.nodeset v(xslow_fast.pull2)=0.975 v(xslow_fast.fastdrain)=0.36 v(xslow_fast.slowdrain)={vdd}
 
 .nodeset v(vdda_slow_low)={vdd} v(nbias_slow_low)=0.26 v(xslow_low.kick)=0.01
-.nodeset v(xslow_low.ngate)=0.25 v(xslow_low.pgate)={vdd-0.43}
-.nodeset v(xslow_low.source)=0.08 v(xslow_low.pull)={vdd-0.1}
+.nodeset v(xslow_low.ngate)=0.29 v(xslow_low.pgate)={vdd-0.47}
+.nodeset v(xslow_low.source)=0.07 v(xslow_low.pull)={vdd-0.1}
 .nodeset v(xslow_low.pull2)=0.975 v(xslow_low.fastdrain)={vdd} v(xslow_low.slowdrain)=0.26
 
 .control
