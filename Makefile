@@ -39,8 +39,9 @@ check-benches:
 # ----------------------------------------------------------------------------
 
 sim: rtl
-	$(SIGNOFF) sim signoff/haboc.toml channel --corner typical
-	$(PYTHON) benches/measure.py decisions build/signoff/haboc.sim.channel/spec/channel/typical/channel.txt --vdd 1.2
+	rm -rf build/sim
+	$(SIGNOFF) sim signoff/haboc.toml channel --corner typical -j 1 --out build/sim
+	$(PYTHON) benches/measure.py decisions build/sim/spec/channel/typical/channel.txt --vdd 1.2
 
 test: rtl check-benches
 	$(PYTHON) -m pytest -q tests

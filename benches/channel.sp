@@ -70,7 +70,7 @@ Cvalid valid 0 50f
 
 .control
 save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x)
-tran 1n 6600n
+tran 1n 6525n
 let strobe = v(xdut.x)
 set wr_singlescale
 set wr_vecnames

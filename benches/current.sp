@@ -34,18 +34,12 @@ Rin   vin_src vin 1k
 * Decisions
 * ----------------------------------------------------------------------------
 
-Vvin vin_src 0 pwl(0 {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 
-+ 131.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 131.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 
-+ 231.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 231.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 
-+ 331.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 331.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 
-+ 431.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 431.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 
-+ 531.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 531.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 
-+ 743.750n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 743.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 
-+ 1743.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 1743.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 
-+ 2743.750n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 2743.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 
-+ 3743.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 3743.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 
-+ 4743.750n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 4743.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 
-+ 5743.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 5743.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.01})
+Vkcode kcode_src 0 pwl(0 {32})
+Vdrive drive_src 0 pwl(0 {0.01} 131.250n {0.01} 131.350n {-0.01} 231.250n {-0.01} 231.350n {0.01} 
++ 331.250n {0.01} 331.350n {-0.01} 431.250n {-0.01} 431.350n {0.01} 531.250n {0.01} 531.350n {-0.01} 
++ 743.750n {-0.01} 743.850n {0.01} 1743.750n {0.01} 1743.850n {-0.01} 
++ 2743.750n {-0.01} 2743.850n {0.01} 3743.750n {0.01} 3743.850n {-0.01} 
++ 4743.750n {-0.01} 4743.850n {0.01})
 Vvrlo vrlo_src 0 pwl(0 {vref_lo})
 Vvrhi vrhi_src 0 pwl(0 {vref_hi})
 Vrng rng_src 0 pwl(0 {vdd} 543.750n {vdd} 543.850n {0})
@@ -55,6 +49,13 @@ Vc3 c3_src 0 pwl(0 {0})
 Vc2 c2_src 0 pwl(0 {0})
 Vc1 c1_src 0 pwl(0 {0})
 Vc0 c0_src 0 pwl(0 {0})
+
+* input against the threshold at the reference pins
+Rslo  vref_lo seen_lo 1k
+Cslo  seen_lo 0 10p
+Rshi  vref_hi seen_hi 1k
+Cshi  seen_hi 0 10p
+Bvin  vin_src 0 v = v(seen_lo) + v(kcode_src)*(v(seen_hi) - v(seen_lo))/64 + v(drive_src)
 
 * ----------------------------------------------------------------------------
 * Channel and pin loads
@@ -68,7 +69,7 @@ Cvalid valid 0 50f
 
 .control
 save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr) i(vdda)
-tran 1n 6620.8n
+tran 1n 5620.8n
 let strobe = v(xdut.x)
 let tap = v(xdut.thr)
 let idda = -i(vdda)

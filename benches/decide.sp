@@ -34,39 +34,24 @@ Rin   vin_src vin 1k
 * Decisions
 * ----------------------------------------------------------------------------
 
-Vvin vin_src 0 pwl(0 {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 
-+ 131.250n {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 131.350n {vref_lo+0*(vref_hi-vref_lo)/64-0.25} 
-+ 231.250n {vref_lo+0*(vref_hi-vref_lo)/64-0.25} 231.350n {vref_lo+0*(vref_hi-vref_lo)/64+0.001} 
-+ 331.250n {vref_lo+0*(vref_hi-vref_lo)/64+0.001} 331.350n {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 
-+ 431.250n {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 431.350n {vref_lo+0*(vref_hi-vref_lo)/64-0.001} 
-+ 531.250n {vref_lo+0*(vref_hi-vref_lo)/64-0.001} 531.350n {vref_lo+63*(vref_hi-vref_lo)/64-0.25} 
-+ 631.250n {vref_lo+63*(vref_hi-vref_lo)/64-0.25} 631.350n {vref_lo+63*(vref_hi-vref_lo)/64+0.001} 
-+ 731.250n {vref_lo+63*(vref_hi-vref_lo)/64+0.001} 731.350n {vref_lo+63*(vref_hi-vref_lo)/64+0.25} 
-+ 831.250n {vref_lo+63*(vref_hi-vref_lo)/64+0.25} 831.350n {vref_lo+63*(vref_hi-vref_lo)/64-0.001} 
-+ 931.250n {vref_lo+63*(vref_hi-vref_lo)/64-0.001} 931.350n {vref_lo+0.00390625+63*(vref_hi-vref_lo)/64-0.25} 
-+ 1031.250n {vref_lo+0.00390625+63*(vref_hi-vref_lo)/64-0.25} 1031.350n {vref_lo+0.00390625+63*(vref_hi-vref_lo)/64+0.001} 
-+ 1131.250n {vref_lo+0.00390625+63*(vref_hi-vref_lo)/64+0.001} 1131.350n {vref_lo+0.00390625+63*(vref_hi-vref_lo)/64+0.25} 
-+ 1231.250n {vref_lo+0.00390625+63*(vref_hi-vref_lo)/64+0.25} 1231.350n {vref_lo+0.00390625+63*(vref_hi-vref_lo)/64-0.001} 
-+ 1331.250n {vref_lo+0.00390625+63*(vref_hi-vref_lo)/64-0.001} 1331.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
-+ 1431.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 1431.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 
-+ 1531.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 1531.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
-+ 1631.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 1631.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.001} 
-+ 1731.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.001} 1731.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
-+ 1831.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 1831.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 
-+ 1931.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 1931.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
-+ 2031.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 2031.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.001} 
-+ 2243.750n {vref_lo+32*(vref_hi-vref_lo)/64-0.001} 2243.850n {vref_lo+0*(vref_hi-vref_lo)/64-0.25} 
-+ 3243.750n {vref_lo+0*(vref_hi-vref_lo)/64-0.25} 3243.850n {vref_lo+0*(vref_hi-vref_lo)/64+0.001} 
-+ 4243.750n {vref_lo+0*(vref_hi-vref_lo)/64+0.001} 4243.850n {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 
-+ 5243.750n {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 5243.850n {vref_lo+0*(vref_hi-vref_lo)/64-0.001} 
-+ 6243.750n {vref_lo+0*(vref_hi-vref_lo)/64-0.001} 6243.850n {vref_lo+63*(vref_hi-vref_lo)/64-0.25} 
-+ 7243.750n {vref_lo+63*(vref_hi-vref_lo)/64-0.25} 7243.850n {vref_lo+63*(vref_hi-vref_lo)/64+0.001} 
-+ 8243.750n {vref_lo+63*(vref_hi-vref_lo)/64+0.001} 8243.850n {vref_lo+63*(vref_hi-vref_lo)/64+0.25} 
-+ 9243.750n {vref_lo+63*(vref_hi-vref_lo)/64+0.25} 9243.850n {vref_lo+63*(vref_hi-vref_lo)/64-0.001} 
-+ 10243.750n {vref_lo+63*(vref_hi-vref_lo)/64-0.001} 10243.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
-+ 11243.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 11243.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 
-+ 12243.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 12243.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
-+ 13243.750n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 13243.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.001})
+Vkcode kcode_src 0 pwl(0 {0} 531.250n {0} 531.350n {63} 1331.250n {63} 1331.350n {32} 
++ 2243.750n {32} 2243.850n {0} 6243.750n {0} 6243.850n {63} 10243.750n {63} 10243.850n {32})
+Vdrive drive_src 0 pwl(0 {0.25} 131.250n {0.25} 131.350n {-0.25} 231.250n {-0.25} 231.350n {0.0011} 
++ 331.250n {0.0011} 331.350n {0.25} 431.250n {0.25} 431.350n {-0.0011} 
++ 531.250n {-0.0011} 531.350n {-0.25} 631.250n {-0.25} 631.350n {0.0011} 
++ 731.250n {0.0011} 731.350n {0.25} 831.250n {0.25} 831.350n {-0.0011} 
++ 931.250n {-0.0011} 931.350n {-0.25} 1031.250n {-0.25} 1031.350n {0.0011} 
++ 1131.250n {0.0011} 1131.350n {0.25} 1231.250n {0.25} 1231.350n {-0.0011} 
++ 1331.250n {-0.0011} 1331.350n {-0.25} 1431.250n {-0.25} 1431.350n {0.0011} 
++ 1531.250n {0.0011} 1531.350n {0.25} 1631.250n {0.25} 1631.350n {-0.0011} 
++ 1731.250n {-0.0011} 1731.350n {0.25} 1831.250n {0.25} 1831.350n {0.0011} 
++ 1931.250n {0.0011} 1931.350n {-0.25} 2031.250n {-0.25} 2031.350n {-0.0011} 
++ 2243.750n {-0.0011} 2243.850n {-0.25} 3243.750n {-0.25} 3243.850n {0.0011} 
++ 4243.750n {0.0011} 4243.850n {0.25} 5243.750n {0.25} 5243.850n {-0.0011} 
++ 6243.750n {-0.0011} 6243.850n {-0.25} 7243.750n {-0.25} 7243.850n {0.0011} 
++ 8243.750n {0.0011} 8243.850n {0.25} 9243.750n {0.25} 9243.850n {-0.0011} 
++ 10243.750n {-0.0011} 10243.850n {0.25} 11243.750n {0.25} 11243.850n {0.0011} 
++ 12243.750n {0.0011} 12243.850n {-0.25} 13243.750n {-0.25} 13243.850n {-0.0011})
 Vvrlo vrlo_src 0 pwl(0 {vref_lo} 931.250n {vref_lo} 931.350n {vref_lo+0.00390625} 
 + 1331.250n {vref_lo+0.00390625} 1331.350n {vref_lo})
 Vvrhi vrhi_src 0 pwl(0 {vref_hi} 931.250n {vref_hi} 931.350n {vref_hi+0.00390625} 
@@ -84,6 +69,13 @@ Vc1 c1_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0}
 + 5368.750n {0} 5368.850n {vdd} 9368.750n {vdd} 9368.850n {0})
 Vc0 c0_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
 + 5368.750n {0} 5368.850n {vdd} 9368.750n {vdd} 9368.850n {0})
+
+* input against the threshold at the reference pins
+Rslo  vref_lo seen_lo 1k
+Cslo  seen_lo 0 10p
+Rshi  vref_hi seen_hi 1k
+Cshi  seen_hi 0 10p
+Bvin  vin_src 0 v = v(seen_lo) + v(kcode_src)*(v(seen_hi) - v(seen_lo))/64 + v(drive_src)
 
 * ----------------------------------------------------------------------------
 * Channel and pin loads

@@ -34,13 +34,10 @@ Rin   vin_src vin 1k
 * Decisions
 * ----------------------------------------------------------------------------
 
-Vvin vin_src 0 pwl(0 {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
-+ 131.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 131.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
-+ 231.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 231.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 
-+ 331.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.01} 331.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
-+ 431.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 431.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
-+ 531.250n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 531.350n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 
-+ 631.250n {vref_lo+32*(vref_hi-vref_lo)/64-0.01} 631.350n {vref_lo+32*(vref_hi-vref_lo)/64+0.25})
+Vkcode kcode_src 0 pwl(0 {32})
+Vdrive drive_src 0 pwl(0 {0.25} 131.250n {0.25} 131.350n {-0.25} 231.250n {-0.25} 231.350n {0.01} 
++ 331.250n {0.01} 331.350n {-0.25} 431.250n {-0.25} 431.350n {0.25} 531.250n {0.25} 531.350n {-0.01} 
++ 631.250n {-0.01} 631.350n {0.25})
 Vvrlo vrlo_src 0 pwl(0 {vref_lo})
 Vvrhi vrhi_src 0 pwl(0 {vref_hi})
 Vrng rng_src 0 pwl(0 {vdd})
@@ -50,6 +47,13 @@ Vc3 c3_src 0 pwl(0 {0})
 Vc2 c2_src 0 pwl(0 {0})
 Vc1 c1_src 0 pwl(0 {0})
 Vc0 c0_src 0 pwl(0 {0})
+
+* input against the threshold at the reference pins
+Rslo  vref_lo seen_lo 1k
+Cslo  seen_lo 0 10p
+Rshi  vref_hi seen_hi 1k
+Cshi  seen_hi 0 10p
+Bvin  vin_src 0 v = v(seen_lo) + v(kcode_src)*(v(seen_hi) - v(seen_lo))/64 + v(drive_src)
 
 * ----------------------------------------------------------------------------
 * Channel and pin loads

@@ -9,7 +9,7 @@ Each deck drives the whole channel with its sequencer. The script only works out
 piecewise-linear pins from the sequencer's timing, so that every input changes in a
 known slot: the code pins in slot 4 of the decision before the one that uses them (the
 sequencer takes them at the slot-15 edge and applies them at slot 0), the range pin in
-slot 4 of the decision before, and vin and the references in slot 2 of their own
+slot 4 of the decision before, and the input and the references in slot 2 of their own
 decision, after S2 has opened.
 """
 
@@ -27,7 +27,7 @@ LSB_STEPS = 64
 class Case:
     fast: bool
     code: int
-    overdrive: float          # V, vin minus the ideal threshold
+    overdrive: float          # V, vin minus the threshold at the reference pins
     shift: float = 0.0        # V, added to both references
 
 
@@ -65,22 +65,37 @@ def steps(points, name):
 def stimulus(cases, period):
     starts, end = schedule(cases, period)
     slot = [period * (1 if case.fast else 10) for case in cases]
-    vin, lo, hi, rng = [], [], [], []
+    code, drive, lo, hi, rng = [], [], [], [], []
     bits = {bit: [] for bit in range(6)}
     for index, case in enumerate(cases):
         shift = f"{case.shift:+.6g}" if case.shift else ""
-        threshold = f"vref_lo{shift}+{case.code}*(vref_hi-vref_lo)/{LSB_STEPS}"
-        when = starts[index] + 2 * slot[index]
-        vin.append((when if index else 0, f"{threshold}{case.overdrive:+.6g}"))
-        lo.append((when if index else 0, f"vref_lo{shift}"))
-        hi.append((when if index else 0, f"vref_hi{shift}"))
+        when = starts[index] + 2 * slot[index] if index else 0
+        code.append((when, f"{case.code}"))
+        drive.append((when, f"{case.overdrive:.6g}"))
+        lo.append((when, f"vref_lo{shift}"))
+        hi.append((when, f"vref_hi{shift}"))
         earlier = starts[index - 1] + 4 * slot[index - 1] if index else 0
         rng.append((earlier, "vdd" if case.fast else "0"))
         for bit in range(6):
             bits[bit].append((earlier, "vdd" if case.code >> bit & 1 else "0"))
-    sources = [steps(vin, "vin"), steps(lo, "vrlo"), steps(hi, "vrhi"), steps(rng, "rng")]
+    sources = [steps(code, "kcode"), steps(drive, "drive"), steps(lo, "vrlo"), steps(hi, "vrhi"), steps(rng, "rng")]
     sources += [steps(bits[bit], f"c{bit}") for bit in range(5, -1, -1)]
+    sources.append(INPUT)
     return "\n".join(sources), end
+
+
+# The input follows the threshold that the string makes from the reference pins, which
+# sit 0.6 mV inside their sources because the string draws about 58 uA through 10 ohm.
+# The source reads the pins through 10 ns filters: read directly, the strobe's kick on
+# the pins closed a loop through the input that stopped decide at fast_hot with a time
+# step too small. The references settle for 60 ns or more before each strobe.
+INPUT = f"""
+* input against the threshold at the reference pins
+Rslo  vref_lo seen_lo 1k
+Cslo  seen_lo 0 10p
+Rshi  vref_hi seen_hi 1k
+Cshi  seen_hi 0 10p
+Bvin  vin_src 0 v = v(seen_lo) + v(kcode_src)*(v(seen_hi) - v(seen_lo))/{LSB_STEPS} + v(drive_src)"""
 
 
 HEADER = """{title}
@@ -146,8 +161,11 @@ wrdata {name}.txt strobe tap v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(cod
 SAVES = "v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)"
 
 
-def pairs(fast, code, shift=0.0, overdrive=1e-3, same=False):
-    """A 1 mV decision after 250 mV of the opposite sign, both ways; or of the same sign."""
+def pairs(fast, code, shift=0.0, overdrive=1.1e-3, same=False):
+    """A 1 mV decision after 250 mV of the opposite sign, both ways; or of the same sign.
+
+    The small decisions aim at 1.1 mV, the middle of the 1.0 to 1.2 mV window that
+    decide judges them in."""
     sign = 1 if same else -1
     return [Case(fast, code, sign * 0.25, shift), Case(fast, code, overdrive, shift),
             Case(fast, code, -sign * 0.25, shift), Case(fast, code, -overdrive, shift)]
@@ -174,9 +192,10 @@ def rate20_cases():
 
 
 def current_cases():
-    # two settling decisions, then four measured ones in each range
+    # two settling decisions, then four measured ones in each range; the low-power range
+    # settles in its first decision and ends with its last measured one
     fast = [Case(True, 32, (-1) ** index * 0.01) for index in range(6)]
-    slow = [Case(False, 32, (-1) ** index * 0.01) for index in range(6)]
+    slow = [Case(False, 32, (-1) ** index * 0.01) for index in range(5)]
     return fast + slow
 
 

@@ -4,8 +4,6 @@ HABOC storage loop gain in auto-zero, both ranges
 * Storage loop gain at S5 S6 by Tian's probe
 * ============================================================================
 
-.include $ROOT/cells/haboc_core_wires.spice
-
 * ----------------------------------------------------------------------------
 * Supply, bias and phases held in auto-zero
 * ----------------------------------------------------------------------------
@@ -32,7 +30,6 @@ Rin   vin_src vin 1k
 
 XBIAS vdda 0 fast fastb nbias haboc_bias
 XCORE vin thr a b sa sb a1 b1 e f p q nbias on off off on on off off on off on vdda 0 haboc_core
-XWIRE a b a1 b1 e f p q 0 haboc_core_wires
 XREST a b off sn rn vdda 0 haboc_restorer
 
 * ----------------------------------------------------------------------------

@@ -112,12 +112,13 @@ class Decision:
 
 
 def decisions(table, vdd, code_names, strobe="strobe", valid="valid", dout="dout", vin="vin",
-              vref_lo="vref_lo", vref_hi="vref_hi", tap=None):
+              vref_lo="vref_lo", vref_hi="vref_hi", tap=None, before=0.0):
     """Every decision that valid marks, judged against the code written before the previous valid.
 
     The sequencer takes the code pins at the edge that raises valid and applies them at the
     next slot 0, so decision n uses the pins as they stood at valid n - 1. The first decision
-    has no such code and is left out.
+    has no such code and is left out. The input, references and tap are read a time before
+    the strobe's 50 % point, given in s.
     """
     time = column(table, "time")
     half = vdd / 2
@@ -129,22 +130,23 @@ def decisions(table, vdd, code_names, strobe="strobe", valid="valid", dout="dout
     bits = [column(table, name) for name in code_names]
     found = []
     for previous, now in zip(valids[:-1], valids[1:]):
-        before = strobes[(strobes > previous) & (strobes < now)]
-        if len(before) == 0:
+        earlier = strobes[(strobes > previous) & (strobes < now)]
+        if len(earlier) == 0:
             raise MeasureError(f"no strobe between the valid pulses at {previous:.4g} and {now:.4g} s")
-        moment = before[-1]
+        moment = earlier[-1]
         code = 0
         for bit in bits:
             code = 2 * code + int(value_at(time, bit, previous) > half)
-        low = value_at(time, column(table, vref_lo), moment)
-        high = value_at(time, column(table, vref_hi), moment)
+        sample = moment - before
+        low = value_at(time, column(table, vref_lo), sample)
+        high = value_at(time, column(table, vref_hi), sample)
         threshold = low + code * (high - low) / 2 ** len(bits)
-        overdrive = value_at(time, column(table, vin), moment) - threshold
+        overdrive = value_at(time, column(table, vin), sample) - threshold
         after = ends[ends > now]
         if len(after) == 0:
             raise MeasureError(f"the valid pulse at {now:.4g} s does not end in the waveform")
         level = value_at(time, column(table, dout), (now + after[0]) / 2)
-        error = value_at(time, column(table, tap), moment) - threshold if tap else math.nan
+        error = value_at(time, column(table, tap), sample) - threshold if tap else math.nan
         found.append(Decision(moment, now, code, threshold, overdrive, int(level > half), error))
     return found
 
@@ -154,6 +156,17 @@ def count_errors(found, resolution=1e-3):
     judged = [one for one in found if abs(one.overdrive) >= resolution]
     wrong = [one for one in judged if one.dout != one.expected]
     return len(wrong), len(judged), wrong
+
+
+def outside_window(found, low, high, near=10e-3):
+    """The decisions meant as small ones (overdrive below near) whose overdrive magnitude
+    lies outside low to high, and the count of those meant as small."""
+    if not 0 < low < high < near:
+        raise MeasureError(f"the window {low:g} to {high:g} V is empty or not below {near:g} V")
+    small = [one for one in found if abs(one.overdrive) < near]
+    if not small:
+        raise MeasureError(f"no decision has an overdrive below {near:g} V")
+    return [one for one in small if not low <= abs(one.overdrive) <= high], len(small)
 
 
 def delays(table, found, vdd, overdrive, dout="dout"):
@@ -244,45 +257,80 @@ def trip_search(decide, low, high, resolution, limit=40, checked=False):
     raise MeasureError(f"the trip search did not reach {resolution:g} in {limit} steps")
 
 
-def trip_bracket(decide, low, high, resolution, walk=2, limit=40):
-    """Trip point from a linear estimate that dout then brackets, with bisection behind it.
+def trip_secant(decide, centre, span, resolution, window, limit=4, slope=None):
+    """Trip point from a secant on analog figures, confirmed on the decision.
 
-    decide(offset) returns (decision, imbalance), the imbalance being any signal that
-    falls through zero near the trip point (A - B just after the strobe). The estimate
-    from the two ends stands once decide gives 0 half a resolution below it and 1 half a
-    resolution above it. Where it does not, the pair steps towards the trip point by one
-    resolution at a time, at most walk times, and then the search bisects between the
-    nearest known answers.
+    decide(offset) returns (decision, figures). Each figure is monotone in the offset
+    near the trip point and zero close to it, the first over the widest range and the
+    last the closest; a figure that a run cannot give is nan. The first secant runs on
+    the first figure through centre - span and centre + span, or from centre alone
+    when the slope of the first figure is given, and each later one on the next figure
+    through the last two runs. Each estimate is confirmed by decide half a resolution
+    below and above it, where no earlier answer settles that side already. The result
+    stands once a 0 and a 1 lie at most a resolution apart, and is their midpoint. After
+    limit estimates, or when an estimate leaves centre +- window, repeats a run or a
+    figure is missing, the search bisects between the nearest known answers, checking the window's ends
+    first where no answer bounds that side.
     """
-    if not low < high or resolution <= 0:
-        raise MeasureError("the search range is empty or the resolution is not positive")
-    (bottom, below), (top, above) = decide(low), decide(high)
-    if bottom != 0 or top != 1:
-        raise MeasureError(f"the decision does not change sign between {low:g} and {high:g}")
-    if below != above:
-        estimate = low + (high - low) * below / (below - above)
-        under, over = estimate - resolution / 2, estimate + resolution / 2
-        if low < under and over < high:
-            first, second = decide(under)[0], decide(over)[0]
-            if (first, second) == (0, 1):
-                return estimate
-            if (first, second) == (1, 1):
-                high = under
-                for _ in range(walk):
-                    if high - resolution <= low:
-                        break
-                    if decide(high - resolution)[0] == 0:
-                        return high - resolution / 2
-                    high -= resolution
-            elif (first, second) == (0, 0):
-                low = over
-                for _ in range(walk):
-                    if low + resolution >= high:
-                        break
-                    if decide(low + resolution)[0] == 1:
-                        return low + resolution / 2
-                    low += resolution
-    return trip_search(lambda offset: decide(offset)[0], low, high, resolution, limit, checked=True)
+    if resolution <= 0 or not 0 < span < window:
+        raise MeasureError("the resolution, span or window is not positive, or the span exceeds the window")
+    low, high = centre - window, centre + window
+    zero, one = None, None
+    points = []
+
+    def run(offset):
+        nonlocal zero, one
+        decision, figures = decide(offset)
+        if decision == 0 and (zero is None or offset > zero):
+            zero = offset
+        if decision == 1 and (one is None or offset < one):
+            one = offset
+        if zero is not None and one is not None and zero > one:
+            raise MeasureError(f"the decision is 0 at {zero:g} above a 1 at {one:g}, so it has no single trip point")
+        points.append((offset, [figures] if isinstance(figures, float) else list(figures)))
+        return decision
+
+    def closed():
+        return zero is not None and one is not None and one - zero <= resolution * (1 + 1e-9)
+
+    if slope:
+        run(centre)
+        start = points[-1][1]
+        pair = [points[-1], (centre + span, [start[0] + slope * span] + [math.nan] * (len(start) - 1))]
+    else:
+        run(centre - span)
+        run(centre + span)
+        pair = points[-2:]
+    for index in range(limit):
+        if closed():
+            return (zero + one) / 2
+        (first, before), (second, after) = pair if index == 0 else points[-2:]
+        pick = min(index, len(before) - 1)
+        before, after = before[pick], after[pick]
+        if not math.isfinite(after - before) or after == before:
+            break
+        estimate = second - after * (second - first) / (after - before)
+        if not low < estimate - resolution / 2 or not estimate + resolution / 2 < high:
+            break
+        # A figure whose zero sits off the trip point gives the same estimate again.
+        if index and any(abs(estimate - offset) < resolution / 2 for offset, _ in points):
+            break
+        for offset in (estimate - resolution / 2, estimate + resolution / 2):
+            if not (zero is not None and offset <= zero or one is not None and offset >= one):
+                run(offset)
+        if len(points) < 2 or points[-1][0] == points[-2][0]:
+            break
+    if closed():
+        return (zero + one) / 2
+    if zero is None:
+        zero = low
+        if run(low) != 0:
+            raise MeasureError(f"the decision is 1 at the window's lower end {low:g}")
+    if one is None:
+        one = high
+        if run(high) != 1:
+            raise MeasureError(f"the decision is 0 at the window's upper end {high:g}")
+    return trip_search(run, zero, one, resolution, checked=True)
 
 
 # ----------------------------------------------------------------------------
@@ -330,23 +378,42 @@ class Ngspice:
                     break
         raise MeasureError(f"ngspice printed no number for {expression}; see {self.log.name}")
 
-    def decide(self, source, offset, step, stop, probes=(), threshold=0.5, supply="vddd"):
+    def decide(self, source, offset, step, stop, probes=(), vectors=None, threshold=0.5, supply="vddd", stops=None,
+               after=0.0):
         """One decision: set the offset source, run the transient and read dout at its end.
 
-        probes are (name, time) pairs of A - B measured on the way; the result is
-        (decision, {name: value}). threshold is a share of the supply.
+        probes are (name, vector, time) triples read on the way, from vectors, a dict of
+        let expressions; a probe after the end of the run reads nan. stops are (node,
+        sense, level) triples, sense "<" or ">": the run halts as soon as one holds after
+        the time after, and otherwise runs to stop. threshold is a share of the supply.
         """
         self.command(f"alter {source} dc={offset:.9g}")
+        # An operating point can leave the restorer's outputs anywhere, so the
+        # conditions count only from the strobe on.
+        for node, sense, level in stops or ():
+            self.command(f"stop when time > {after:.6g} when v({node}) {sense} {level:.6g}")
         self.command(f"tran {step:.4g} {stop:.6g}")
+        end = self.value("time[length(time)-1]")
+        if stops:
+            self.clear_stops()
         values = {}
-        if probes:
-            self.command("let ab = v(a) - v(b)")
-        for name, when in probes:
-            self.command(f"meas tran probe_{name} find ab at={when:.6g}")
+        for name, expression in (vectors or {}).items():
+            self.command(f"let {name} = {expression}")
+        for name, vector, when in probes:
+            if when > end:
+                values[name] = math.nan
+                continue
+            self.command(f"meas tran probe_{name} find {vector} at={when:.6g}")
             values[name] = self.value(f"probe_{name}")
         level = self.value("v(dout)[length(v(dout))-1]")
         supply = self.value(f"v({supply})[length(v({supply}))-1]")
         return int(level > threshold * supply), values
+
+    def clear_stops(self):
+        for line in self.command("status"):
+            match = re.match(r"^\s*(\d+)\s+stop\b", line)
+            if match:
+                self.command(f"delete {match[1]}")
 
     def close(self):
         if self.process.poll() is None:
@@ -372,7 +439,19 @@ def main(arguments=None):
     parser.add_argument("--resolution", type=float, default=1e-3)
     parser.add_argument("--overdrive", type=float, default=10e-3, help="delay: the overdrive to time")
     parser.add_argument("--ranges", default="", help="current: first,count,name for each range")
+    # The strobe's own edge kicks vin by up to 0.25 mV through Gm1 within 1 ns, so the
+    # input is read before that edge, where S2's kick has settled.
+    parser.add_argument("--before", type=float, default=0.5e-9, help="read the input this long before the strobe, in s")
+    parser.add_argument("--window", default="", help="errors: low,high overdrive of the small decisions, in V")
     options = parser.parse_args(arguments)
+    window = None
+    if options.window:
+        try:
+            window = [float(part) for part in options.window.split(",")]
+        except ValueError:
+            window = []
+        if len(window) != 2:
+            raise MeasureError(f"--window takes two numbers, not '{options.window}'")
     table = load_table(options.file)
     if options.what == "loop":
         for name in ("fast", "lp"):
@@ -382,7 +461,7 @@ def main(arguments=None):
             print(f"crossing_{name}_mhz = {at / 1e6:.4f}")
             print(f"pm_deg = {margin:.3f}")
         return
-    found = decisions(table, options.vdd, CODE_PINS, tap="tap" if "tap" in table else None)
+    found = decisions(table, options.vdd, CODE_PINS, tap="tap" if "tap" in table else None, before=options.before)
     if options.what == "decisions":
         print(f"{'strobe ns':>10s} {'code':>4s} {'threshold V':>11s} {'overdrive mV':>12s} {'dout':>4s}  judged")
         for one in found:
@@ -399,6 +478,18 @@ def main(arguments=None):
         print(f"judged = {judged}")
         if "tap" in table:
             print(f"tap_error_mv = {worst(one.tap_error for one in found) * 1e3:.4f}")
+        if window:
+            missed, small = outside_window(found, *window)
+            sizes = [abs(one.overdrive) for one in found if abs(one.overdrive) < 10e-3]
+            print(f"judged_1mv = {small - len(missed)}")
+            print(f"smallest_1mv = {min(sizes) * 1e3:.4f}")
+            print(f"largest_1mv = {max(sizes) * 1e3:.4f}")
+            if missed:
+                for one in missed:
+                    print(f"overdrive out of window at {one.strobe * 1e9:.1f} ns: code {one.code}, "
+                          f"{one.overdrive * 1e3:.3f} mV")
+                raise MeasureError(f"{len(missed)} of {small} small decisions lie outside "
+                                   f"{window[0] * 1e3:g} to {window[1] * 1e3:g} mV")
     elif options.what == "delay":
         for value in delays(table, found, options.vdd, options.overdrive):
             print(f"strobe_ns = {value * 1e9:.4f}")

@@ -3,12 +3,12 @@
 # offset.py
 # Residual offset by trip search on dout
 # ============================================================================
-"""Trip search on dout for one mismatch sample, in both ranges.
+"""Trip search for one mismatch sample, in both ranges.
 
 The core runs with its bias, restorer, latch and phase drivers; sources play the
-sequencer's outputs. Each step starts from the auto-zero operating point in slot 9,
-which a long auto-zero converges to, and runs to the end of slot 14. The latch starts
-at 0, so a decision that never fires reads as 0.
+sequencer's outputs. Each run starts from the auto-zero operating point in slot 9,
+which a long auto-zero converges to, and stops as soon as the decision is made, or
+at the end of slot 14.
 """
 
 import os
@@ -18,15 +18,27 @@ from pathlib import Path
 import measure
 
 SEARCH_MV = 10.0
+SPAN_MV = 1.0
 RESOLUTION_MV = 0.05
 
-# A - B late in slot 11, at the end of slot 12 and just after the strobe, in slots from slot 9
-PROBES = [("ab11_start", 2.25), ("ab11", 2.95), ("ab12", 3.95), ("strobe", 4.1)]
+# probe times in slots from slot 9: A - B in slot 11 and at the end of slot 12, E - F
+# as EQ opens and at the strobe
+PROBES = [("ab11_start", "ab", 2.25), ("ab11", "ab", 2.95), ("ab12", "ab", 3.95),
+          ("ef_eq", "ef", 3.0), ("ef_strobe", "ef", 4.0)]
+
+# Growth of A - B over windows after the strobe, in slots. A - B itself starts from the
+# stored offset, so its growth is what falls through zero near the trip point. The early
+# window is linear over several mV, but the settling of slot 12 still moves its zero
+# (0.04 mV in one slow_cold sample); the late one is closer but saturates within 1 mV.
+GROWTH = {"fast": ((0.1, 0.3), (0.3, 0.7)), "lp": ((0.04, 0.15), (0.2, 0.3))}
+
+# A run stops once dout has risen or the restorer has reset the latch, which starts at 0.
+# Otherwise dout is read at the end of slot 14, before valid would rise.
+DEADLINE_SLOTS = 6
 
 DECK = """HABOC residual offset, one sample
 .include "{header}"
 .include "{netlist}"
-.include "{root}/cells/haboc_core_wires.spice"
 
 .param lowpower=0 slot=6.25n edge=50p
 Vdda vdda 0 {{vdd}}
@@ -59,7 +71,6 @@ Rin   vin_src vin 1k
 
 XBIAS vdda 0 fasts fastsb nbias haboc_bias
 XCORE vin thr a b a b a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb eqs eqsb vdda 0 haboc_core
-XWIRE a b a1 b1 e f p q 0 haboc_core_wires
 XREST a b rens sn rn vdda 0 haboc_restorer
 XLAT  sn rn dout vddd 0 haboc_srlatch
 Cdout dout 0 50f
@@ -73,32 +84,42 @@ Cdout dout 0 50f
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     root = Path(__file__).resolve().parent.parent
+    vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "offset.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root))
     spice = measure.Ngspice(deck, folder / "offset.log")
+    vectors = {"ab": "v(a) - v(b)", "ef": "v(e) - v(f)"}
+    stops = [("dout", ">", 0.8 * vdd), ("rn", "<", vdd / 2)]
     try:
-        spice.command("save v(a) v(b) v(dout) v(vddd)")
+        spice.command("save v(a) v(b) v(e) v(f) v(sn) v(rn) v(dout) v(vddd)")
         for name, slot in (("fast", 6.25e-9), ("lp", 62.5e-9)):
             if name == "lp":
                 spice.command("alterparam lowpower=1")
                 spice.command(f"alterparam slot={slot:.6g}")
                 spice.command("reset")
-            probes = [(probe, when * slot) for probe, when in PROBES]
+            probes = [(probe, vector, when * slot) for probe, vector, when in PROBES]
+            for index, times in enumerate(GROWTH[name]):
+                probes += [(f"growth{index}_{end}", "ab", (4 + when) * slot) for end, when in zip("ab", times)]
             seen = {}
 
             def decide(offset):
-                decision, seen[offset] = spice.decide("vos", offset, slot / 50, 6 * slot, probes)
-                return decision, seen[offset]["strobe"]
+                decision, seen[offset] = spice.decide("vos", offset, slot / 50, DEADLINE_SLOTS * slot, probes, vectors,
+                                                      stops=stops, after=4 * slot)
+                return decision, [seen[offset][f"growth{index}_b"] - seen[offset][f"growth{index}_a"] for index in (0, 1)]
 
-            trip = measure.trip_bracket(decide, -SEARCH_MV * 1e-3, SEARCH_MV * 1e-3, RESOLUTION_MV * 1e-3)
+            trip = measure.trip_secant(decide, 0.0, SPAN_MV * 1e-3, RESOLUTION_MV * 1e-3, SEARCH_MV * 1e-3)
             print(f"residual_{name}_mv = {trip * 1e3:.4f}")
-            low, high = seen[-SEARCH_MV * 1e-3], seen[SEARCH_MV * 1e-3]
+            print(f"runs_{name} = {len(seen)}")
+            low, high = seen[-SPAN_MV * 1e-3], seen[SPAN_MV * 1e-3]
             # A - B at the end of slot 12 is linear in the input over +-10 mV at a gain near 1.5
-            gain = (low["ab12"] - high["ab12"]) / (2 * SEARCH_MV * 1e-3)
+            gain = (low["ab12"] - high["ab12"]) / (2 * SPAN_MV * 1e-3)
             if gain <= 0:
                 raise measure.MeasureError(f"Gm1 shows no gain in slot 12 ({gain:.3g})")
             print(f"gain_{name} = {gain:.4f}")
             print(f"drift11_{name}_mv = {(high['ab11'] - high['ab11_start']) * 1e3:.4f}")
+            nearest = seen[min(seen, key=lambda offset: abs(offset - trip))]
+            print(f"ef_eq_{name}_mv = {nearest['ef_eq'] * 1e3:.4f}")
+            print(f"ef_step_{name}_mv = {(nearest['ef_strobe'] - nearest['ef_eq']) * 1e3:.4f}")
             if name == "fast":
                 print(f"raw_mv = {high['ab11'] / gain * 1e3:.4f}")
     finally:

@@ -34,23 +34,15 @@ Rin   vin_src vin 1k
 * Decisions
 * ----------------------------------------------------------------------------
 
-Vvin vin_src 0 pwl(0 {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 
-+ 68.750n {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 68.850n {vref_lo+0*(vref_hi-vref_lo)/64-0.25} 
-+ 118.750n {vref_lo+0*(vref_hi-vref_lo)/64-0.25} 118.850n {vref_lo+0*(vref_hi-vref_lo)/64+0.001} 
-+ 168.750n {vref_lo+0*(vref_hi-vref_lo)/64+0.001} 168.850n {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 
-+ 218.750n {vref_lo+0*(vref_hi-vref_lo)/64+0.25} 218.850n {vref_lo+0*(vref_hi-vref_lo)/64-0.001} 
-+ 268.750n {vref_lo+0*(vref_hi-vref_lo)/64-0.001} 268.850n {vref_lo+63*(vref_hi-vref_lo)/64-0.25} 
-+ 318.750n {vref_lo+63*(vref_hi-vref_lo)/64-0.25} 318.850n {vref_lo+63*(vref_hi-vref_lo)/64+0.001} 
-+ 368.750n {vref_lo+63*(vref_hi-vref_lo)/64+0.001} 368.850n {vref_lo+63*(vref_hi-vref_lo)/64+0.25} 
-+ 418.750n {vref_lo+63*(vref_hi-vref_lo)/64+0.25} 418.850n {vref_lo+63*(vref_hi-vref_lo)/64-0.001} 
-+ 468.750n {vref_lo+63*(vref_hi-vref_lo)/64-0.001} 468.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
-+ 518.750n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 518.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 
-+ 568.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 568.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
-+ 618.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 618.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.001} 
-+ 668.750n {vref_lo+32*(vref_hi-vref_lo)/64-0.001} 668.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 
-+ 718.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.25} 718.850n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 
-+ 768.750n {vref_lo+32*(vref_hi-vref_lo)/64+0.001} 768.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 
-+ 818.750n {vref_lo+32*(vref_hi-vref_lo)/64-0.25} 818.850n {vref_lo+32*(vref_hi-vref_lo)/64-0.001})
+Vkcode kcode_src 0 pwl(0 {0} 268.750n {0} 268.850n {63} 468.750n {63} 468.850n {32})
+Vdrive drive_src 0 pwl(0 {0.25} 68.750n {0.25} 68.850n {-0.25} 118.750n {-0.25} 118.850n {0.0011} 
++ 168.750n {0.0011} 168.850n {0.25} 218.750n {0.25} 218.850n {-0.0011} 
++ 268.750n {-0.0011} 268.850n {-0.25} 318.750n {-0.25} 318.850n {0.0011} 
++ 368.750n {0.0011} 368.850n {0.25} 418.750n {0.25} 418.850n {-0.0011} 
++ 468.750n {-0.0011} 468.850n {-0.25} 518.750n {-0.25} 518.850n {0.0011} 
++ 568.750n {0.0011} 568.850n {0.25} 618.750n {0.25} 618.850n {-0.0011} 
++ 668.750n {-0.0011} 668.850n {0.25} 718.750n {0.25} 718.850n {0.0011} 
++ 768.750n {0.0011} 768.850n {-0.25} 818.750n {-0.25} 818.850n {-0.0011})
 Vvrlo vrlo_src 0 pwl(0 {vref_lo})
 Vvrhi vrhi_src 0 pwl(0 {vref_hi})
 Vrng rng_src 0 pwl(0 {vdd})
@@ -60,6 +52,13 @@ Vc3 c3_src 0 pwl(0 {0} 225.000n {0} 225.100n {vdd} 425.000n {vdd} 425.100n {0})
 Vc2 c2_src 0 pwl(0 {0} 225.000n {0} 225.100n {vdd} 425.000n {vdd} 425.100n {0})
 Vc1 c1_src 0 pwl(0 {0} 225.000n {0} 225.100n {vdd} 425.000n {vdd} 425.100n {0})
 Vc0 c0_src 0 pwl(0 {0} 225.000n {0} 225.100n {vdd} 425.000n {vdd} 425.100n {0})
+
+* input against the threshold at the reference pins
+Rslo  vref_lo seen_lo 1k
+Cslo  seen_lo 0 10p
+Rshi  vref_hi seen_hi 1k
+Cshi  seen_hi 0 10p
+Bvin  vin_src 0 v = v(seen_lo) + v(kcode_src)*(v(seen_hi) - v(seen_lo))/64 + v(drive_src)
 
 * ----------------------------------------------------------------------------
 * Channel and pin loads

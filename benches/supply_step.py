@@ -3,18 +3,17 @@
 # supply_step.py
 # Trip-point shift for a supply step during compare
 # ============================================================================
-"""Trip search on dout with and without a 50 mV supply step, at one corner.
+"""Trip search with and without a 50 mV supply step, at one corner.
 
 The channel's analog blocks and phase drivers run from one supply fed through 2 ohm
 and 1 nH; sources play the sequencer's outputs. The step is 50 mV with 1 ns edges,
-up and down, at codes 0 and 63. In the fast range it comes 3 ns before the strobe,
-where Gm1 still settles on the input, and at the strobe; in the low-power range it
-comes 3 ns before the strobe only, to keep the run within CI time. Each run starts
-from the operating point of slot 9, before EQ closes, and ends at the end of slot 14,
-before valid rises, so a shift is the difference of two such runs. The shift
-is printed as a magnitude for every case.
+up and down, at codes 0 and 63 in both ranges. It starts at the start of slot 12, 3 ns
+before the strobe, or at the strobe. Each run starts from the operating point of slot 9,
+before EQ closes, and stops as soon as the decision is made, or at the end of slot 14.
+A shift is the difference of two trip points, and the largest is printed as shift_mv.
 """
 
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -23,22 +22,28 @@ import measure
 
 STEP_V = 0.05
 WINDOW_MV = 8.0
+SPAN_MV = 1.0
 RESOLUTION_MV = 0.2
+PROCESSES = 4
+# A run stops once dout has risen or the restorer has reset the latch, which starts at 0.
+# Otherwise dout is read at the end of slot 14, before valid would rise.
+DEADLINE_SLOTS = 2
 
 # Slot 11 starts a slot and a quarter into the run. An operating point taken with EQ
 # closed can hold A and B near the supply in the low-power range, a state that the
 # sequence never reaches, so the run starts before EQ closes.
 START = 1.25
 
-# step times in slots from the start of slot 11: late in slot 12, and at the strobe; the
-# low-power range runs only the late step, where Gm1 still settles on the input
-TIMES = {"late": (2.0, -3e-9), "strobe": (2.0, 0.0)}
-TIMES_LP = {"late": (2.0, -3e-9)}
+# step times in slots from the start of slot 11, plus a time in s
+TIMES = {"slot12": (1.0, 0.0), "late": (2.0, -3e-9), "strobe": (2.0, 0.0)}
+
+# Growth of A - B over windows after the strobe, in slots, as in the offset testbench;
+# the early fast window starts after the edge of a step at the strobe
+GROWTH = {"fast": ((0.2, 0.4), (0.3, 0.7)), "lp": ((0.04, 0.15), (0.2, 0.3))}
 
 DECK = """HABOC supply step, one corner
 .include "{header}"
 .include "{netlist}"
-.include "{root}/cells/haboc_core_wires.spice"
 
 .param lowpower=0 slot=6.25n edge=50p code=0 rise=1n step=0 when=1
 Vsup sup_src 0 pwl(0 {{vdd}} {{when}} {{vdd}} {{when+rise}} {{vdd+step}})
@@ -81,7 +86,6 @@ Rin   vin_src vin 1k
 XBIAS vsup 0 fasts fastsb nbias haboc_bias
 XLAD  vref_hi vref_lo c5 c4 c3 c2 c1 c0 thr vsup 0 haboc_ladder
 XCORE vin thr a b a b a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb eqs eqsb vsup 0 haboc_core
-XWIRE a b a1 b1 e f p q 0 haboc_core_wires
 XREST a b rens sn rn vsup 0 haboc_restorer
 XLAT  sn rn dout vsup 0 haboc_srlatch
 Cdout dout 0 50f
@@ -92,49 +96,86 @@ Cdout dout 0 50f
 """
 
 
+def group(deck, folder, vdd, name, slot, code):
+    """Base trip and every step case of one range and code, in an ngspice process of its own."""
+    window, span, resolution = WINDOW_MV * 1e-3, SPAN_MV * 1e-3, RESOLUTION_MV * 1e-3
+    stops = [("dout", ">", 0.8 * vdd), ("rn", "<", vdd / 2)]
+    strobe = (START + 2) * slot
+    probes = []
+    for index, times in enumerate(GROWTH[name]):
+        probes += [(f"growth{index}_{end}", "ab", strobe + when * slot) for end, when in zip("ab", times)]
+    lines, moves = [], []
+    spice = measure.Ngspice(deck, folder / f"supply_step_{name}_code{code}.log")
+    try:
+        spice.command("save v(dout) v(vsup) v(a) v(b) v(sn) v(rn)")
+
+        def search(centre, step, when, slope=None):
+            spice.command(f"alterparam lowpower={int(name == 'lp')}")
+            spice.command(f"alterparam slot={slot:.6g}")
+            spice.command(f"alterparam code={code}")
+            spice.command(f"alterparam step={step:.6g}")
+            spice.command(f"alterparam when={when:.6g}")
+            spice.command("reset")
+
+            def decide(offset):
+                arguments = (slot / 50, strobe + DEADLINE_SLOTS * slot, probes, {"ab": "v(a) - v(b)"})
+                try:
+                    decision, seen = spice.decide("vos", offset, *arguments, supply="vsup", stops=stops,
+                                                  after=strobe)
+                except measure.MeasureError as error:
+                    # A run at slow_cold (fast range, code 0, step down at the strobe,
+                    # 3.66 mV) stopped at its first time point without convergence. A
+                    # failed run is repeated once 1 uV higher, and a second failure
+                    # stops the bench.
+                    lines.append(f"supply_step: retried 1 uV above {offset * 1e3:.4f} mV after: {error}")
+                    decision, seen = spice.decide("vos", offset + 1e-6, *arguments, supply="vsup", stops=stops,
+                                                  after=strobe)
+                figures[offset] = [seen[f"growth{index}_b"] - seen[f"growth{index}_a"] for index in (0, 1)]
+                return decision, figures[offset]
+
+            figures = {}
+            trip = measure.trip_secant(decide, centre, span, resolution, window, slope=slope)
+            return trip, figures
+
+        # The step searches start from the slope of the early figure at the base
+        # trip point, which saves a run each.
+        base, figures = search(0.0, 0.0, START * slot)
+        slope = (figures[span][0] - figures[-span][0]) / (2 * span)
+        lines.append(f"trip_{name}_code{code}_mv = {base * 1e3:.4f}")
+        for label, (slots, offset) in TIMES.items():
+            # the shift of a step down is near the opposite of the shift up
+            guess = base
+            for sign in (1, -1):
+                trip, _ = search(guess, sign * STEP_V, (START + slots) * slot + offset, slope)
+                guess = 2 * base - trip
+                moves.append(trip - base)
+                lines.append(f"{name} code {code} step {sign * STEP_V * 1e3:+.0f} mV {label}: "
+                             f"trip moves {(trip - base) * 1e3:+.3f} mV")
+        lines.append(f"worst_{name}_code{code}_mv = {measure.worst(moves) * 1e3:.4f}")
+    finally:
+        spice.close()
+    return lines, moves
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     root = Path(__file__).resolve().parent.parent
+    vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "supply_step.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
                                 start=START))
-    spice = measure.Ngspice(deck, folder / "supply_step.log")
-    window, resolution = WINDOW_MV * 1e-3, RESOLUTION_MV * 1e-3
-    try:
-        spice.command("save v(dout) v(vsup) v(a) v(b)")
-        for name, slot in (("fast", 6.25e-9), ("lp", 62.5e-9)):
-            for code in (0, 63):
 
-                def search(centre, step, when):
-                    spice.command(f"alterparam lowpower={int(name == 'lp')}")
-                    spice.command(f"alterparam slot={slot:.6g}")
-                    spice.command(f"alterparam code={code}")
-                    spice.command(f"alterparam step={step:.6g}")
-                    spice.command(f"alterparam when={when:.6g}")
-                    spice.command("reset")
-
-                    strobe = (START + 2) * slot
-
-                    def decide(offset):
-                        decision, seen = spice.decide("vos", offset, slot / 50, strobe + 2 * slot,
-                                                      probes=[("ab", strobe + 0.1 * slot)], supply="vsup")
-                        return decision, seen["ab"]
-
-                    return measure.trip_bracket(decide, centre - window, centre + window, resolution)
-
-                base = search(0.0, 0.0, START * slot)
-                print(f"trip_{name}_code{code}_mv = {base * 1e3:.4f}")
-                shifts = []
-                for label, (slots, offset) in (TIMES if name == "fast" else TIMES_LP).items():
-                    for sign in (1, -1):
-                        trip = search(base, sign * STEP_V, (START + slots) * slot + offset)
-                        shifts.append(trip - base)
-                        print(f"{name} code {code} step {sign * STEP_V * 1e3:+.0f} mV {label}: "
-                              f"trip moves {(trip - base) * 1e3:+.3f} mV")
-                        print(f"shift_mv = {abs(trip - base) * 1e3:.4f}")
-                print(f"worst_{name}_code{code}_mv = {measure.worst(shifts) * 1e3:.4f}")
-    finally:
-        spice.close()
+    # Each range and code runs in its own ngspice process, so that the longest
+    # testbench of CI does not set its wall time; each process has one thread.
+    groups = [(name, slot, code) for name, slot in (("fast", 6.25e-9), ("lp", 62.5e-9)) for code in (0, 63)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        results = [pool.submit(group, deck, folder, vdd, *one) for one in groups]
+        done = [result.result() for result in results]
+    shifts = []
+    for lines, moves in done:
+        print("\n".join(lines))
+        shifts += moves
+    print(f"shift_mv = {abs(measure.worst(shifts)) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@
 .include haboc_bias.spice
 .include haboc_ladder.spice
 .include haboc_core.spice
-.include haboc_core_wires.spice
 .include haboc_restorer.spice
 .include haboc_srlatch.spice
 
@@ -33,7 +32,6 @@ XBIAS vdda vss fasts fastsb nbias haboc_bias
 XLAD  vref_hi vref_lo c5 c4 c3 c2 c1 c0 thr vdda vss haboc_ladder
 
 XCORE vin thr a b a b a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb eqs eqsb vdda vss haboc_core
-XWIRE a b a1 b1 e f p q vss haboc_core_wires
 
 XREST a b rens sn rn vdda vss haboc_restorer
 XLAT  sn rn dout vddd vss haboc_srlatch

@@ -55,11 +55,13 @@ XS9  p x   b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.
 XS10 q x   a1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ as S9
 
 * equaliser
-XEQN e eqs  f vss  sg13_lv_nmos w=8u l=0.5u  ng=2 ad=1.2p as=2.3p pd=9.2u ps=18.4u $ wide for the slot-11 bound, its charge splits evenly
-XEQP e eqsb f vdda sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.2p as=2.3p pd=9.2u ps=18.4u $ as the NMOS half
+XEQN e eqs  f vss  sg13_lv_nmos w=8u l=0.5u  ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ wide for the slot-11 bound; one finger, so E and F see equal junctions
+XEQP e eqsb f vdda sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ as the NMOS half
 
 * storage, top plate on the gate side
-XC1 e p cap_cmim w=18.3u l=18.3u $ 0.5 pF, 0.2 fC of charge imbalance gives 0.4 mV
-XC2 f q cap_cmim w=18.3u l=18.3u $ as C1
+XC1A e p cap_cmim w=12.94u l=12.94u $ half of C1, 0.5 pF in all, so 0.2 fC of charge imbalance gives 0.4 mV
+XC1B e p cap_cmim w=12.94u l=12.94u $ C1 in two units for the common-centroid array
+XC2A f q cap_cmim w=12.94u l=12.94u $ as C1A
+XC2B f q cap_cmim w=12.94u l=12.94u $ as C1B
 
 .ends haboc_core

@@ -130,3 +130,51 @@ its fix or its run is not in place yet.
      - haboc_seq takes the code pins at the edge that raises valid and applies
        them at the next slot 0.
      - decide and channel, which change codes between decisions.
+   * - R11
+     - The residual offset is set in slot 11 and at EQ's opening. E - F jumps by
+       1.5 to 2.5 mV when S5 to S8 open and S9 S10 close, EQ pulls it back with
+       a time constant near 4 ns at slow_cold, EQ's opening then steps E and F in
+       common mode and in difference, and the loop gain carries both into A - B
+       before S9 S10 open.
+     - blocks offset_residual_fast and _lp
+     - EQ is drawn as single-finger halves with equal diffusion on E and F,
+       which removed a systematic step at its opening (see the attempt record of
+       the fast range). The common-mode step and the slot-11 settling remain
+       open, and the attempts at them are recorded.
+     - offset_residual_fast and _lp at typical and slow_cold; offset prints
+       E - F before EQ opens and its change to the strobe for every sample, and
+       operating_point prints (gm34 + gm78)/gm12 and K for each range.
+   * - R12
+     - M1's drain-source voltage at a 0.90 V common mode is VDD - VSG5 - VCM +
+       VGS1, with 4 mV of margin at 1.08 V and none during a 50 mV step down.
+     - blocks supply_step
+     - The headroom inequalities are printed at VDD and at VDD - 50 mV, at the
+       three corners and the four crossings.
+     - make tables; supply_step with steps from the start of slot 12 to the
+       strobe, both ranges, codes 0 and 63.
+   * - R13
+     - The references run through 10 ohm and the string draws about 58 uA, so
+       the 1 mV decisions of decide landed at -0.3 to +1.7 mV and half of them
+       were never judged.
+     - blocks decide_1mv
+     - The input follows the threshold that the string makes from the reference
+       pins, and every small decision aims at 1.1 mV. The post script fails when
+       one lands outside 1.0 to 1.2 mV and prints the count judged.
+     - decide_1mv at every corner (judged_1mv).
+   * - R14
+     - One whole CI run took 60 minutes and about 450 core-minutes, which a
+       2-core machine cannot finish within 120 minutes.
+     - risks every landing
+     - Trip searches by a secant on the growth of A - B after the strobe,
+       confirmed on dout, with bisection behind it; runs stop once the decision
+       is made. .ci/run prints its wall and CPU time.
+     - The CPU and wall time that .ci/run prints.
+   * - L1
+     - In the first extracted core the gate line of S1 coupled 2.4 fF to E and F
+       and 6.2 fF to P and Q. S1 opens after E, F, P and Q are left floating, so
+       their common mode fell by 40 mV, M7 M8 pushed A and B from 0.60 to 0.83 V,
+       and the residual offset reached +8 mV at slow_cold.
+     - blocks offset_residual_fast and decide_1mv on the extracted core
+     - The storage nodes are routed away from every line that switches while
+       they float.
+     - offset and decide on the extracted core.

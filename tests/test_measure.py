@@ -153,6 +153,50 @@ def test_decisions_need_two_valid_pulses():
         measure.decisions(table, VDD, measure.CODE_PINS)
 
 
+def test_small_decisions_inside_the_window_pass():
+    table = decision_waveform([0.25, 1.1e-3, -0.25, -1.05e-3, 0.25], [1, 1, 0, 0, 1])
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    missed, small = measure.outside_window(found, 1.0e-3, 1.2e-3)
+    assert (missed, small) == ([], 2)
+
+
+@pytest.mark.parametrize("order", [(1.3e-3, -1.1e-3), (-1.1e-3, 1.3e-3), (0.9e-3, -1.1e-3), (-1.1e-3, -0.9e-3)])
+def test_small_decision_outside_the_window_is_caught(order):
+    table = decision_waveform([0.25, order[0], 0.25, order[1]], [1, int(order[0] > 0), 1, int(order[1] > 0)])
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    missed, small = measure.outside_window(found, 1.0e-3, 1.2e-3)
+    assert small == 2
+    assert [round(one.overdrive * 1e4) for one in missed] == [round(value * 1e4) for value in order
+                                                             if not 1.0e-3 <= abs(value) <= 1.2e-3]
+
+
+def test_window_without_small_decisions_fails():
+    found = measure.decisions(decision_waveform([0.25, -0.25, 0.25], [1, 0, 1]), VDD, measure.CODE_PINS)
+    with pytest.raises(measure.MeasureError):
+        measure.outside_window(found, 1.0e-3, 1.2e-3)
+
+
+def test_errors_command_fails_outside_the_window(tmp_path, capsys):
+    path = write_table(tmp_path / "decide.txt", decision_waveform([0.25, 1.1e-3, -0.25, -1.4e-3], [1, 1, 0, 0]))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["errors", str(path), "--vdd", "1.2", "--window", "1.0e-3,1.2e-3"])
+    assert "-1.400 mV" in capsys.readouterr().out
+
+
+def test_errors_command_counts_small_decisions(tmp_path, capsys):
+    path = write_table(tmp_path / "decide.txt", decision_waveform([0.25, 1.1e-3, -0.25, -1.15e-3], [1, 1, 0, 0]))
+    measure.main(["errors", str(path), "--vdd", "1.2", "--window", "1.0e-3,1.2e-3"])
+    out = capsys.readouterr().out
+    assert "judged_1mv = 2" in out and "errors = 0" in out
+
+
+@pytest.mark.parametrize("window", ["1.0e-3", "1.0e-3,x", "1.2e-3,1.0e-3"])
+def test_errors_command_refuses_a_garbled_window(tmp_path, window):
+    path = write_table(tmp_path / "decide.txt", decision_waveform([0.25, 1.1e-3, -0.25, -1.1e-3], [1, 1, 0, 0]))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["errors", str(path), "--vdd", "1.2", "--window", window])
+
+
 def test_delay_from_strobe_to_dout():
     table = decision_waveform([-0.25, 10e-3, -10e-3], [0, 1, 0])
     found = measure.decisions(table, VDD, measure.CODE_PINS)
@@ -205,35 +249,78 @@ def test_trip_search_fails_on_a_stuck_comparator():
         measure.trip_search(lambda offset: int(offset < 0), -4e-3, 4e-3, 0.05e-3)
 
 
-def test_trip_bracket_takes_a_confirmed_estimate():
-    decide, calls = comparator(0.83e-3)
-    assert measure.trip_bracket(decide, -3e-3, 3e-3, 0.1e-3) == pytest.approx(0.83e-3, abs=0.05e-3)
-    assert len(calls) == 4
-
-
-def test_trip_bracket_falls_back_when_the_estimate_is_wrong():
-    # the imbalance lies: it crosses zero 1 mV away from the real trip point
-    def decide(offset):
-        return int(offset > 0.5e-3), 1.5 * (-0.5e-3 - offset)
-
-    assert measure.trip_bracket(decide, -3e-3, 3e-3, 0.1e-3) == pytest.approx(0.5e-3, abs=0.1e-3)
-
-
-def test_trip_bracket_walks_to_a_trip_beside_the_estimate():
-    # the imbalance crosses zero 0.15 mV below the real trip point
+def secant_comparator(trip, zeros, gains=(1.5, 40.0)):
+    """A comparator whose figures fall through zero at the given points, steeper each."""
     calls = []
 
     def decide(offset):
         calls.append(offset)
-        return int(offset > 0.4e-3), 1.5 * (0.25e-3 - offset)
+        return int(offset > trip), [gain * (zero - offset) for gain, zero in zip(gains, zeros)]
 
-    assert measure.trip_bracket(decide, -3e-3, 3e-3, 0.2e-3) == pytest.approx(0.4e-3, abs=0.1e-3)
-    assert len(calls) == 5
+    return decide, calls
 
 
-def test_trip_bracket_fails_on_a_stuck_comparator():
+@pytest.mark.parametrize("trip", [-6.1e-3, -0.4e-3, 0.83e-3, 4.7e-3])
+def test_trip_secant_takes_a_confirmed_estimate(trip):
+    decide, calls = secant_comparator(trip, (trip, trip))
+    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(trip, abs=0.025e-3)
+    assert len(calls) == 4
+
+
+@pytest.mark.parametrize("bias", [0.3e-3, -0.3e-3])
+def test_trip_secant_moves_to_the_late_figure(bias):
+    # the early figure crosses zero beside the trip point, the late one on it
+    decide, calls = secant_comparator(1.2e-3, (1.2e-3 + bias, 1.2e-3))
+    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(1.2e-3, abs=0.025e-3)
+    # a side that an earlier answer settles is not run again
+    assert len(calls) <= 5
+
+
+@pytest.mark.parametrize("bias", [0.4e-3, -0.4e-3])
+def test_trip_secant_bisects_when_the_figures_lie(bias):
+    decide, calls = secant_comparator(-2.0e-3, (-2.0e-3 + bias, -2.0e-3 + bias))
+    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(-2.0e-3, abs=0.025e-3)
+    # the second secant repeats the first estimate, so the search bisects at once
+    assert len(set(calls)) == len(calls)
+    assert len(calls) <= 12
+
+
+@pytest.mark.parametrize("centre", [0.0, 2.3e-3])
+def test_trip_secant_from_a_known_slope_saves_a_run(centre):
+    decide, calls = secant_comparator(1.4e-3, (1.4e-3, 1.4e-3))
+    assert measure.trip_secant(decide, centre, 1e-3, 0.05e-3, 10e-3, slope=-1.5) == pytest.approx(1.4e-3, abs=0.025e-3)
+    assert len(calls) == 3
+
+
+def test_trip_secant_survives_a_wrong_slope():
+    # a slope twice too steep puts the first estimate halfway, which the next secant mends
+    decide, calls = secant_comparator(-3.0e-3, (-3.0e-3, -3.0e-3))
+    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3, slope=-3.0) == pytest.approx(-3.0e-3, abs=0.025e-3)
+    assert len(calls) == 4
+
+
+def test_trip_secant_bisects_without_a_figure():
+    decide = lambda offset: (int(offset > 0.61e-3), [math.nan, math.nan])
+    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(0.61e-3, abs=0.025e-3)
+
+
+def test_trip_secant_fails_on_a_stuck_comparator():
+    for answer in (0, 1):
+        with pytest.raises(measure.MeasureError):
+            measure.trip_secant(lambda offset: (answer, [1e-3 - offset]), 0.0, 1e-3, 0.05e-3, 10e-3)
+
+
+def test_trip_secant_fails_on_a_swapped_decision():
+    # dout that falls as the input rises has no trip point of the right sense
+    decide = lambda offset: (int(offset < 0.5e-3), [0.5e-3 - offset])
     with pytest.raises(measure.MeasureError):
-        measure.trip_bracket(lambda offset: (0, 1.0), -3e-3, 3e-3, 0.1e-3)
+        measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3)
+
+
+def test_trip_secant_refuses_a_span_beyond_the_window():
+    decide, _ = secant_comparator(0.0, (0.0, 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.trip_secant(decide, 0.0, 12e-3, 0.05e-3, 10e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -296,5 +383,44 @@ def test_pipe_session_reads_values_and_reports_errors(tmp_path):
         assert spice.value("v(out)") == pytest.approx(0.75)
         with pytest.raises(measure.MeasureError):
             spice.value("v(nothere)")
+    finally:
+        spice.close()
+
+
+RESTORER = """restorer stand-in
+Vctl ctl 0 0
+Vddd vddd 0 1.2
+Bsn sn 0 v = v(ctl) > 0 ? 1.2 - 1.2 * min(max((time - 5n) / 0.2n, 0), 1) : 1.2
+Brn rn 0 v = v(ctl) < 0 ? 1.2 - 1.2 * min(max((time - 5n) / 0.2n, 0), 1) : 1.2
+Bq q 0 v = 1.2 - v(sn)
+Rdout q dout 1k
+Cdout dout 0 0.5p
+Bab ab 0 v = v(ctl) * (1 + time / 1n)
+.end
+"""
+
+
+@needs_ngspice
+def test_pipe_decision_stops_when_the_decision_is_made(tmp_path):
+    deck = tmp_path / "restorer.sp"
+    deck.write_text(RESTORER)
+    spice = measure.Ngspice(deck, tmp_path / "restorer.log")
+    stops = [("dout", ">", 0.96), ("rn", "<", 0.6)]
+    try:
+        spice.command("save v(sn) v(rn) v(dout) v(ab) v(vddd)")
+        # dout rises 5.1 ns plus 1.6 time constants of 0.5 ns; rn falls at 5.1 ns
+        for control, expected, end in ((1e-3, 1, 5.9e-9), (-1e-3, 0, 5.1e-9)):
+            decision, seen = spice.decide("vctl", control, 0.02e-9, 50e-9, [("early", "ab", 2e-9), ("late", "ab", 30e-9)],
+                                          stops=stops)
+            assert decision == expected
+            assert seen["early"] == pytest.approx(3 * control, rel=1e-3)
+            assert math.isnan(seen["late"])
+            assert spice.value("time[length(time)-1]") == pytest.approx(end, abs=0.1e-9)
+        # a condition that holds before the time after does not stop the run
+        spice.decide("vctl", -1e-3, 0.02e-9, 50e-9, stops=stops, after=7e-9)
+        assert spice.value("time[length(time)-1]") == pytest.approx(7e-9, abs=0.1e-9)
+        # without a decision the run goes to its end and reads dout there
+        assert spice.decide("vctl", 0.0, 0.05e-9, 20e-9, stops=stops)[0] == 0
+        assert spice.value("time[length(time)-1]") == pytest.approx(20e-9)
     finally:
         spice.close()

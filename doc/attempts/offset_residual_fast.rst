@@ -76,11 +76,352 @@ The attempt-4 rows give the 40 samples of the first complete sign-off run
 In that run the slot-11 drift of A - B had a sigma of 0.69 mV at
 typical and 2.23 mV at slow_cold, where it reached 4.2 mV in single samples.
 
-3 Next steps
-------------
+3 Mechanism
+-----------
 
-At slow_cold the A - B drift in slot 11 reaches 4.2 mV in single samples, so slot
-11 is close to latching there, as the bound R_EQ (C + Cg)(K - 1) below C_A/gm56
-warns. The next attempt lowers K at slow_cold and the capacitance on A and B (M3,
-M4 and the injection devices are 24 um wide), and raises gm12 towards
-gm34 + gm78 within the input-pair headroom at a 0.90 V common mode.
+The offset deck of the testbench was run by hand at slow_cold with vin at the
+threshold for mismatch seeds 1 to 4 (fast range, schematic), and A - B, E - F,
+A1 - B1, P - Q and the switch gates were plotted from slot 9 to the decision.
+
+In slot 10, EQ and S5 S6 leave A - B at 0.6 to 3 mV, since every one of these
+switches is near threshold at 0.59 V. When S7 S8 open and S9 S10 close at the
+start of slot 11, P - Q turns from A1 - B1 to B1 - A1, so E - F jumps by twice
+that share of A - B, 1.5 to 2 mV, with the sign of the seed's offset. EQ pulls
+it back with a time constant near 4 ns, and K = (gm34 + gm78)/gm56 of 4.8 makes
+A - B follow E - F, so A - B still moves by 3 to 7 mV over the second half of
+slot 11.
+
+EQ's opening then steps E and F by -5 to -7 mV in common mode, because its
+NMOS half carries about twice the channel charge of its PMOS half, and E - F by
+-0.6 to +0.9 mV. M7 M8 carry E's common mode to A and B, where the mismatch of
+the loads and the followers turns it into a differential error. S9 S10 open
+300 to 450 ps later, and P - Q lags B1 - A1 through their resistance while A -
+B still moves.
+
+Once S9 S10 are open, E and F keep their charge, so the trip point is the input
+at which B1 - A1 at the strobe equals P - Q as S9 S10 opened. A - B settles to
+that state between the S1 S2 change-over and the strobe (the 45 to 55 mV swing
+of the change-over returns within 2 ns). Any motion of A - B or of the common
+mode of A and B at S9 S10 opening, and any change of E's common mode between
+that opening and the strobe, therefore appears at the input. At vin equal to
+the trip point, A1 - B1 at the strobe differed from its value at S9 S10
+opening by 0.5 mV (seed 3)
+and 0.8 mV (seed 4 with a slow EQ edge).
+
+4 Trials after attempt 4
+------------------------
+
+The trials below were judged with the testbench's own deck and trip search on
+dout, run by hand on mismatch seeds 1, 3, 4 and 5 at slow_cold in the fast range
+(search window of +-5 mV at 0.1 mV resolution, schematic). Attempt 4 gave 0.86,
+2.00, -1.18 and 1.15 mV on these seeds, and over seeds 1 to 8 a mean of
++0.55 mV and a sigma of 1.12 mV (3.90 mV). A seed draws the same random numbers
+in every trial, but a device's sigma follows its area, so a resized device
+draws a different offset. Trials marked as diagnostic used ideal sources and
+are not designs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change from attempt 4
+     - Mechanism addressed
+     - Trip points, mV
+   * - 5
+     - EQ at 16 um for each half, and eqs taken through a pass gate so that
+       eqs and eqsb switch together
+     - slot-11 settling and the common-mode dip of EQ's opening
+     - 1.43, 3.79 (seeds 1 and 5); slot 11 settled (A - B moved by 0.45 mV
+       over its second half against 6.6 mV)
+   * - diagnostic
+     - attempt 4 with EQ's gates on ideal 1.5 ns ramps
+     - EQ's opening step
+     - 0.75, 2.00, -0.24 (seeds 1, 3, 4)
+   * - diagnostic
+     - attempt 5's EQ with ideal 1.5 ns ramps
+     - both together
+     - -0.61, 0.43, 1.76, 0.58
+   * - 6
+     - M5 M6 and M7 M8 all at 16 um, K of 1.88 at slow_cold
+     - loop gain in slot 11, in the gap and in the referral
+     - no decision within 12.5 ns of the strobe at 10 mV, so no trip point
+   * - 7
+     - M1 M2 at 8 um and L = 0.13 um (headroom, see the supply-step record)
+     - none; checks the cost of the headroom change
+     - 1.68, 1.88, -1.06, 1.68
+   * - 8
+     - PMOS half of EQ at 12 um
+     - EQ's common-mode step
+     - 0.54, 1.13, -1.02, 0.83
+   * - 9
+     - attempts 7 and 8 together
+     - as 7 and 8
+     - 1.45, 1.15, -0.82, 1.52
+   * - 10
+     - attempt 9 with M5 M6 at 10 um and M7 M8 at 22 um, K of 3.71
+     - loop gain
+     - 1.76, 4.46, 4.65, beyond 5
+   * - 11
+     - attempt 8 with the NMOS halves of S5 S6 at 2 um
+     - S5 S6 charge at the start of slot 11
+     - 0.55, 1.04, -0.79, 0.97
+   * - 12
+     - attempt 11 with M1 M2 at 6 um and L = 0.13 um, which holds every
+       headroom inequality
+     - input-pair headroom
+     - 1.68, 1.27, -0.82, 1.68
+   * - 13
+     - each half of EQ as one finger of 8 um with equal diffusion on E and F,
+       in place of two fingers with one strip on E and two on F
+     - a systematic differential step at EQ's opening (see below)
+     - 0.16, 1.21, -0.59, 0.79
+
+At typical the same deck gave -0.98, -0.75 and -0.79 mV for attempt 4 on seeds
+1 to 3, -1.29, -0.87 and -1.63 mV for attempt 11, and -0.43, -0.29 and -0.06 mV
+for attempt 13. The offset testbench itself
+(signoff sim, samples 1 to 3, schematic) gave 1.72, 1.89 and 1.28 mV at
+slow_cold and -1.93, -1.86 and -1.44 mV at typical for attempt 12, whose runs
+were stopped there.
+
+Lowering K slows the regeneration faster than it lowers the referral, because
+the follower and the storage capacitors pass only about 0.5 to 0.7 of A - B to
+E - F. Near the trip point a slow decision does not fire before the end of slot
+14, which reads as 0 and pushes the trip point up. Balancing EQ's charge (8)
+halved the common-mode step at slow_cold and lowered the spread there, but at
+typical E sits higher, the PMOS half dominates, and the mean moved by -0.4 mV.
+The short input pair (7, 12) needed for headroom moves every trip point by
++0.5 to +0.8 mV at slow_cold and by about -0.9 mV at typical, which points at
+the larger raw offset and the smaller gate capacitance on the input switches.
+
+5 Systematic part
+-----------------
+
+The residual of attempt 4 has a mean that changes sign with the corner (-0.84 mV
+on three seeds at typical, +0.55 mV on eight at slow_cold), so part of it is
+not mismatch. With nominal models (no mismatch) the same deck gave trip points
+of -0.55 mV at typical and +0.31 mV at slow_cold, and at typical E - F stepped
+by +0.27 mV when EQ opened. Each half of EQ had two fingers, with one diffusion
+strip on E and two on F, so E and F took unequal shares of its charge. Attempt
+13 draws each half as one finger with equal diffusion on both sides, and the
+nominal trip points fell to -0.04 mV at typical and +0.10 mV at slow_cold.
+
+A second systematic path was checked and found small. As S9 S10 close at the
+strobe, A and B step in common mode by +5 and then -12 mV, and M1's gate follows
+through its gate-drain capacitance by +0.86 and -0.8 mV within 1 ns (typical,
+seed 1), while the hold capacitor keeps the tap within 0.1 mV. With an ideal
+200 fF on M1's gate (diagnostic only) the typical trip points of seeds 1 to 3
+moved by only +0.08 to +0.14 mV, and with S2 three times as wide (diagnostic)
+by +0.62, -0.54 and +0.49 mV.
+
+6 Present design and next steps
+-------------------------------
+
+Attempt 13 is the design now. The table below gives its figures from the
+offset testbench (signoff sim, 8 samples, schematic), which the limit's 40
+samples must still confirm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Mean, mV
+     - Sigma, mV
+     - abs(mean) + 3 sigma, mV
+   * - typical
+     - 8
+     - -0.05
+     - 0.80
+     - 2.46
+   * - slow_cold
+     - 8
+     - -0.07
+     - 0.65
+     - 2.00
+
+Both are still above or at the limit. Sample 7 at typical gave -1.73 mV, and
+the slow_cold band lies within -2.00 to +1.87 mV. The testbench printed a
+sigma of 2.25 mV for the drift of A - B in slot 11 at slow_cold, so slot 11
+still moves.
+
+The operating-point testbench gives the ratios below in auto-zero (schematic,
+no mismatch). EQ is open in auto-zero, so attempts 4 and 13 share them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - (gm34 + gm78)/gm12, fast
+     - K, fast
+     - (gm34 + gm78)/gm12, low-power
+     - K, low-power
+   * - typical
+     - 2.09
+     - 5.01
+     - 1.82
+     - 4.72
+   * - slow_cold
+     - 1.93
+     - 4.78
+     - 1.67
+     - 4.45
+   * - fast_hot
+     - 2.26
+     - 5.08
+     - 1.94
+     - 4.91
+
+The next attempts are, in order:
+
+- an EQ whose two halves see the same overdrive over the corners, or half-size
+  dummies on E and F, so that EQ's opening leaves the common mode of E and F
+  (attempt 8 balanced it at slow_cold only);
+- a faster slot 11, since the jump of E - F at its start still decays with a
+  time constant near 4 ns through EQ;
+- less capacitance on A and B (M3, M4 and the injection devices are 24 um wide),
+  which a lower K needs before it can keep the decision within slot 14.
+
+7 Input pair for headroom
+-------------------------
+
+The headroom inequalities need VDD - VSG5 - 0.90 V + VGS1 of at least 4 UT at
+1.03 V, which at 1.08 V and 105 C (ss) is 97 mV more than the present core
+gives. A wider PMOS on A gains about 30 mV for each doubling, and an input
+pair in strong inversion at L = 1 or 2 um swings too far over the unit current
+span of the hot corners to meet the Gm1 tail's inequality at the same time.
+Only the input pair at L = 0.13 um, where the NMOS threshold is highest, closes
+the gap, and its area is a quarter of the present pair's.
+
+The trials below were run with the offset testbench's own script on a hand
+netlist of each core (mismatch samples 1 to 4 at slow_cold and 1 to 3 at
+typical, schematic, output folders under the scratch tree). The present design
+on the same script gave the reference rows. Each trial holds every headroom
+inequality of `make tables`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change from attempt 13
+     - Corner
+     - Raw offset, mV
+     - Residual, fast, mV
+     - Residual, low-power, mV
+   * - 13
+     - none
+     - slow_cold
+     - -7.63, -6.03, -1.29, +7.26
+     - +0.19, -0.06, +1.09, +0.53
+     - -0.63, -0.76, -0.09, +1.43
+   * - 13
+     - none
+     - typical
+     - -8.68, -5.31, -1.12
+     - -0.41, -0.27, -0.09
+     - -0.12, -0.15, -0.08
+   * - 14
+     - M1 M2 at 8 um and L = 0.13 um, M5 M6 at 12 um, M7 M8 at 36 um
+     - slow_cold, sample 2
+     - -15.23
+     - +3.30
+     - -1.81
+   * - 15
+     - M1 M2 at 6 um and L = 0.13 um
+     - slow_cold
+     - -15.36, -16.62, -0.73, none
+     - +0.59, -0.40, +1.26, none
+     - -1.75, -2.37, -0.06, none
+   * - 15
+     - as above
+     - typical
+     - -15.33, -14.61, -0.31
+     - -1.25, -1.61, -0.06
+     - -0.52, -0.71, -0.06
+   * - 16
+     - M1 M2 at 8 um and L = 0.13 um, M5 M6 at 10 um, M7 M8 at 30 um
+     - slow_cold
+     - -13.79, -14.91, none, none
+     - +1.12, +0.51, none, none
+     - -1.43, -1.93, none, none
+   * - 16
+     - as above
+     - typical
+     - -14.08, -13.33, +0.24
+     - -1.17, -1.45, -0.05
+     - -0.32, -0.51, -0.01
+
+Attempt 14 came from the offset testbench itself (signoff sim, schematic),
+stopped after its first samples; on the supply-step testbench at slow_cold it
+found no trip point (the decision was 0 at +8 mV, fast range, code 0, no
+step). Sample 4 of attempt 15 and samples 3 and 4 of attempt 16 gave no trip
+point either: in three of them the transient stopped at its first step after
+the strobe, and in the fourth the decision was 0 at +10 mV.
+
+The short pair doubles the raw offset, and the residual follows it. Over all
+sample of these trials the low-power residual has the sign of the raw offset,
+and at slow_cold it is 0.07 to 0.20 times the raw offset (0.12 on average). At
+typical, the fast residual of every sample with more than 5 mV of raw offset is
+0.05 to 0.11 times the raw offset, with its sign. The low-power
+slots are ten times longer, so this share is not the settling of slot 11
+alone. Where it comes from is not yet traced. Until it is found, the residual
+offset limit cannot afford a smaller input pair, and attempts 14 to 16 were
+taken back. The present design therefore still misses six headroom
+inequalities (the largest miss is 97 mV, ss at 1.03 V and 105 C).
+
+8 Dummy switches on E and F
+---------------------------
+
+If the residual's share of the raw offset came from EQ's common-mode step at
+its opening, which changes the current of M7 M8 and with it the gain from the
+input to A - B between slot 11 and the strobe, then half-size dummies on E and
+F should remove it. Attempts 17 and 18 add, on each of E and F, an NMOS of
+4 um at L = 0.5 um gated by eqsb and a PMOS of 4 um at L = 0.13 um gated by
+eqs, each with drain and source on the node. They were run as in section 7
+(the added devices shift the random draws, so a sample does not repeat its
+raw offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Corner
+     - Raw offset, mV
+     - Residual, fast, mV
+     - Residual, low-power, mV
+   * - 17
+     - attempt 13 with the dummies
+     - slow_cold, samples 1 to 4
+     - -9.16, -7.21, -1.50, +8.60
+     - +0.28, +0.70, +2.60, -0.92
+     - +0.27, +0.17, -0.13, -0.35
+   * - 17
+     - as above
+     - typical, samples 1, 2
+     - -9.58, none
+     - -0.64, none
+     - +0.01, none
+   * - 18
+     - attempt 15 (short input pair) with the dummies
+     - slow_cold, samples 1, 2
+     - -18.44, -19.91
+     - +1.69, +1.87
+     - +0.59, +0.39
+   * - 18
+     - as above
+     - typical, samples 1, 2
+     - -16.93, -16.04
+     - -0.95, -1.08
+     - +0.01, -0.33
+
+The dummies cut the low-power share of the raw offset from about 0.12 to about
+0.03 at slow_cold, in three samples of four with the opposite sign, and to 0.02
+or less at typical, so
+EQ's charge at its opening causes the low-power share (the change of gain
+itself was not measured). In the fast range
+the share stays near 0.06 at typical, and at slow_cold it turns to about -0.1,
+so the dummies overcompensate there while a second share, most likely the
+unsettled slot 11, remains. Sample 3 at slow_cold gave +2.60 mV in the fast
+range against +1.09 mV for attempt 13. Sample 2 at typical gave no trip point because
+the transient after the operating point did not converge. Neither attempt was
+kept.

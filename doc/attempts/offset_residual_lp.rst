@@ -53,3 +53,76 @@ the slot-11 drift of A - B had a sigma of 1.04 mV (attempt 1) and 1.05 mV
 (attempt 2) in the low-power range, against 0.16 mV at typical, so the stored state moves during slot 11 there
 as it does in the fast range. The next design changes are those of the fast
 range, whose residual shares this cause.
+
+2 Trials of the fast-range repair
+---------------------------------
+
+The offset testbench (signoff sim, schematic) ran attempt 12 of the fast-range
+record (EQ's PMOS half at 12 um, the NMOS halves of S5 S6 at 2 um, M1 M2 at
+6 um and L = 0.13 um) on its first samples before the run was stopped. The
+table below compares them with attempt 2, whose slow_cold samples 1 and 2 gave
+-0.70 and -0.69 mV in a run of the same testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Samples
+     - Residual offsets, mV
+   * - 3 (fast-range attempt 12)
+     - slow_cold
+     - 1, 2
+     - +0.75, +1.12
+   * - 3 (fast-range attempt 12)
+     - typical
+     - 1, 2
+     - +0.09, +0.72
+
+Attempt 3 moved both samples at slow_cold by about +1.6 mV, so it was not kept.
+The low-power range shares the slot-11 mechanism of the fast range, and the
+input-pair change for headroom moves its trip points the same way.
+
+3 Equaliser symmetry
+--------------------
+
+Attempt 4 is attempt 13 of the fast-range record: each half of EQ as one finger
+with equal diffusion on E and F. The table below gives its figures from the
+offset testbench (signoff sim, 8 samples, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Mean, mV
+     - Sigma, mV
+     - abs(mean) + 3 sigma, mV
+   * - typical
+     - 8
+     - +0.08
+     - 0.31
+     - 1.01
+   * - slow_cold
+     - 8
+     - +0.01
+     - 0.87
+     - 2.63
+
+Samples 1 and 2 at slow_cold gave -0.63 and -0.76 mV against -0.70 and
+-0.69 mV for attempt 2, so the low-power range at slow_cold hardly moved, and
+its spread over 8 samples (samples 4 and 8 at +1.43 and +1.12 mV) stays near
+that of attempt 2 over 40. The mean at typical fell from -0.70 mV to +0.08 mV.
+The slot-11 drift of A - B had a sigma of 0.85 mV at slow_cold, so the stored
+state still moves in slot 11 there.
+
+4 Input pair for headroom
+-------------------------
+
+Attempts 14 to 16 of the fast-range record shortened the input pair to
+L = 0.13 um so that every headroom inequality holds. Its low-power figures are
+in that record's section 7. The low-power residual had the sign of the raw
+offset in every sample and about 0.12 times its size at slow_cold, so the
+doubled raw offset of the short pair moved samples 1 and 2 at slow_cold from
+-0.63 and -0.76 mV to between -1.43 and -2.37 mV. None of these attempts was
+kept.

@@ -1,0 +1,136 @@
+CI cost
+=======
+
+Every configuration in ``signoff/`` is run whole on each landing, so the cost of
+CI is the sum of the testbenches over their corners and mismatch samples. The
+budget is 200 core-minutes of CPU and 30 minutes of wall time on the 8-core
+machine, with room left for the extracted core and its DRC, LVS and
+extraction. ``.ci/run`` prints both at its end.
+
+1 Cost of each testbench
+------------------------
+
+Each figure below is the user plus system time of one ``signoff sim`` run of
+one testbench at one corner (``signoff sim signoff/haboc.toml BENCH --corner
+CORNER -j 1 --out build/ci/RUN``), measured with ``/usr/bin/time``. Every run
+simulated the schematic with the cells of commit 0ed4e6c. The runs named
+``base_*`` used the testbenches of that commit, and the runs named ``new_*``
+used the testbenches described in section 2. Other simulations shared the
+machine during these runs, so a figure may differ by some percent from a run on
+an idle machine.
+
+.. table:: CPU time of each testbench at one corner, in minutes
+
+   =============  ===========  ==================  ======  ====================  ======
+   Testbench      Corner       Run before          Before  Run after             After
+   =============  ===========  ==================  ======  ====================  ======
+   offset         slow_cold    base_offset         2.17    new_offset_sc         1.06
+   offset         typical                                  new_offset_tt         1.05
+   decide         typical      base_decide         10.06
+   decide         slow_cold                                first_decide_sc       10.55
+   decide         fast_hot                                 new_decide_fh         10.01
+   supply_step    typical      base_supply_step    14.67
+   supply_step    slow_cold                                first_supply_step_sc  23.9
+   channel        typical      base_channel        6.07
+   delay          slow_cold    base_delay          1.29
+   rate20         typical      base_rate20         2.58
+   current        typical      base_current        4.76    new_current_tt        4.04
+   loop           typical      base_loop           0.03
+   ladder         typical      base_ladder         0.40
+   drivers        typical      base_drivers        0.63
+   startup        typical      base_startup        0.03
+   =============  ===========  ==================  ======  ====================  ======
+
+The offset figures are per mismatch sample, from runs of two samples. The runs
+``first_decide_sc`` and ``new_decide_fh`` simulated a variant of ``decide`` of
+the same length whose input followed the reference pins (section 2.2), and show
+its cost at the other two corners.
+The run ``first_supply_step_sc`` judged the trip point by the regenerated
+decision without the end of slot 14, resumed each run after the restorer fired,
+and stopped with a time step too small in a resumed run after 25 of its 28
+searches (103 runs in 21.4 minutes), so its figure is scaled to 28 searches.
+Runs are no longer resumed. The supply-step testbench now runs 28 trip searches at each
+corner, against 16 before, because it covers steps from the start of slot 12 to
+the strobe in both ranges.
+
+2 Where the time went
+---------------------
+
+2.1 Trip searches
+~~~~~~~~~~~~~~~~~
+
+The offset and supply-step testbenches bisected on ``dout`` over 14 or 15 runs
+a search, and each run simulated to the end of slot 14. The searches now run a
+secant on the growth of A - B over a fixed window after the strobe, which is
+zero near the trip point and linear in the input around it, and confirm the
+estimate on ``dout`` half a resolution below and above it. A first window early
+after the strobe is linear over several mV, a second, later one is closer to
+the decision, and bisection between the nearest known answers remains the
+fallback. Each run stops as soon as ``dout`` has risen or the restorer has
+reset the latch, and otherwise reads ``dout`` at the end of slot 14 as before.
+The resolution stays at 0.05 mV for the offset and 0.2 mV for the supply step.
+
+Note that at slow_cold in the fast range the restorer can fire late enough that
+the end of slot 14 decides the trip point. In sample 2 the restorer fired
+12.5 ns after the strobe at +0.75 mV, while A - B had regenerated towards a 1
+within about 6 ns, so the search reports +0.91 mV (``base_offset``) where the
+regenerated decision changes sign near +0.09 mV. Sample 1 shows +0.86 against
++0.73 mV. Such a search costs more runs, because the analog figure points at the
+sign change and the confirmation on ``dout`` then fails.
+
+2.2 Whole-channel testbenches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decks that run the sequencer through d_cosim cost about 90 CPU-seconds per
+simulated microsecond in the fast range and 33 in the low-power range at
+typical, whose clock still runs at 160 MHz. ngspice lowers the truncation
+tolerance ``trtol`` from 7 to 1 for the whole circuit once it holds an XSPICE
+device, which sets most of that cost. With ``set xtrtol=7`` the first 2.2 us of
+``decide`` ran eight times faster but stopped with a time step too small at
+307 ns, and ``xtrtol=3`` saved 18 % while it moved the delay of a 1 mV decision
+by up to 0.43 ns, so the default stays. A 3 ns largest step saved 3.5 %.
+
+The cases of ``decide`` are the ones that its row needs, so its run length
+stays. A variant whose input follows the threshold at the reference pins, so
+that every small decision lands at 1.1 mV, decided all 16 small decisions
+correctly at slow_cold and fast_hot, but at typical, and at fast_hot without
+filters on the pins, the run stopped with a time step too small at 1.108 us,
+7.4 ns after the strobe of the 1.1 mV decision at code 63 with raised
+references. An input set from the ideal sources with the same overdrive
+stopped at the same point, and ``reltol=1e-4`` passed it at 1.8 times the cost,
+so the deck keeps its input until the channel simulates that decision. The
+last low-power decision of ``current`` was part of neither average and is
+removed (122.02 and 18.86 uA as before, run ``new_current_tt``), and
+``channel`` now ends 6 ns after its last ``valid`` pulse
+instead of 81 ns.
+
+3 Whole run
+-----------
+
+The estimate below adds each testbench at the corners and samples that its
+rows ask for: ``offset`` 40 samples at typical and 40 at slow_cold,
+``decide``, ``supply_step``, ``loop``, ``ladder``, ``drivers`` and
+``startup`` at three corners, ``delay`` at slow_cold, and ``channel``,
+``rate20`` and ``current`` at typical. The planted fault reruns ``startup``
+at three corners. A testbench measured at one corner is counted at the same
+cost at the others. The supply-step figure is that of ``first_supply_step_sc``
+at every corner, since no run of the present testbench has finished.
+
+.. table:: Estimated CPU time of the whole run, in core-minutes
+
+   ====================  ==========  =========
+   Part                  Before      After
+   ====================  ==========  =========
+   offset                174         84
+   decide                30          31
+   supply_step           44          72
+   other testbenches     18          17
+   total                 266         204
+   ====================  ==========  =========
+
+The estimate stands just over the budget of 200 core-minutes, with no room for
+the extracted core. The supply-step testbench is its largest part after the offset
+samples, because of its 28 searches of 3 to 5 runs of about 12 CPU-seconds, of
+which some 2 seconds are the operating point. The longest single job, a
+supply-step run at slow_cold of about 24 minutes, sets the wall time on 8
+cores, to which the build and tests add a few minutes.
