@@ -11,7 +11,9 @@ HABOC design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases
 through it by hand, and the plan was fixed where they showed a fault. A second
-reading of the plan and the specification added four cases (S1 to S4). The table
+reading of the plan and the specification added four cases (S1 to S4). A review
+of the first cut, which read its netlists and simulated the failing cases, added
+R11 to R14, and the first extracted core added L1. The table
 below keeps each finding with its failing case, its severity, the fix or the
 reason for none, and the testbench or run that covers it. A finding is open where
 its fix or its run is not in place yet.
@@ -137,10 +139,11 @@ its fix or its run is not in place yet.
        common mode and in difference, and the loop gain carries both into A - B
        before S9 S10 open.
      - blocks offset_residual_fast and _lp
-     - EQ is drawn as single-finger halves with equal diffusion on E and F,
-       which removed a systematic step at its opening (see the attempt record of
-       the fast range). The common-mode step and the slot-11 settling remain
-       open, and the attempts at them are recorded.
+     - EQ has single-finger halves with equal diffusion on E and F, which
+       removed a systematic step at its opening. Lower K, a wider or balanced
+       EQ, smaller S5 S6, half-size dummies on E and F and a short input pair
+       were tried and taken back (attempts 5 to 18 of the fast range's record).
+       Open: the slot-11 settling and EQ's common-mode step.
      - offset_residual_fast and _lp at typical and slow_cold; offset prints
        E - F before EQ opens and its change to the strobe for every sample, and
        operating_point prints (gm34 + gm78)/gm12 and K for each range.
@@ -149,7 +152,11 @@ its fix or its run is not in place yet.
        VGS1, with 4 mV of margin at 1.08 V and none during a 50 mV step down.
      - blocks supply_step
      - The headroom inequalities are printed at VDD and at VDD - 50 mV, at the
-       three corners and the four crossings.
+       three corners and the four crossings. Open: M1 M2 at L = 0.13 um hold
+       every one of them but double the raw offset, and the residual grows with
+       it, so the pair stays at L = 0.5 um and six inequalities miss. The
+       supply step acts mostly through the restorer's decision time (see the
+       note "Supply step and the decision time"), which is not repaired yet.
      - make tables; supply_step with steps from the start of slot 12 to the
        strobe, both ranges, codes 0 and 63.
    * - R13

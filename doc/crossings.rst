@@ -1,0 +1,61 @@
+Corner crossings
+================
+
+Each block's shortest testbench was run once outside CI at the crossings that
+the supply, temperature and passive ranges allow beside the three corners of
+the limits file (``make crossings``, configuration ``benches/crossings.toml``).
+The runs below were made on 2026-12-25 on commit 0e24860, with the extracted
+core and every other block as schematic. decide is the core's case at a 0.90 V
+common mode with 1.08 V at 105 C.
+
+1 Crossings
+-----------
+
+The crossings are listed in the table below.
+
+=================  =======  ======  ======  ========
+Name               Process  Supply  Temp    Passives
+=================  =======  ======  ======  ========
+slow_hot_low       ss       1.08 V  105 C   wcs
+fast_hot_low       ff       1.08 V  105 C   bcs
+slow_cold_bcs      ss       1.08 V  -40 C   bcs
+fast_hot_wcs       ff       1.32 V  105 C   wcs
+=================  =======  ======  ======  ========
+
+2 Results
+---------
+
+The figures of each testbench at each crossing are given below. A row of the
+limits file is named where the figure has one.
+
+==============================  ============  ============  =============  ============
+Figure                          slow_hot_low  fast_hot_low  slow_cold_bcs  fast_hot_wcs
+==============================  ============  ============  =============  ============
+bias_start (ratio)              0.9999-1.0    1.0           0.9999-1.0001  0.9999
+bias_start_current, uA          0.533         0.699         0.399          0.586
+tap_settling, kohm              3.24          2.28          3.88           2.27
+eq_to_cross_gap, ps             536           385           455            294
+driver_timing, gaps             0             0             0              0
+storage_loop_pm, deg            120.4         105.8         109.8          104.2
+delay_10mv, ns                  9.46          8.47          8.41           no figure
+decide_1mv, wrong decisions     2 of 32       no figure     0 of 32        0 of 32
+==============================  ============  ============  =============  ============
+
+3 Failures
+----------
+
+The first run of the startup testbench at slow_cold_bcs gave no figure,
+because the live operating point did not converge from typical nodeset
+values. The nodeset was moved between typical and slow_cold, the case passes
+now, and it is kept as the row bias_start_crossing of ``signoff/crossing.toml``,
+which CI runs.
+
+At slow_hot_low the two +1.1 mV decisions at code 63 (one with the references
+raised by a step) came out 0. This is the case of design review R10: M1 and M2
+leave saturation at a 0.90 V common mode with 1.08 V at 105 C, as the headroom
+inequalities of ``make tables`` show. It is not mended and stands in the
+pending list.
+
+At fast_hot_low the decide run, and at fast_hot_wcs the delay run, stopped
+with a time step too small at the analog supply node, so they gave no figure.
+These are listed as well.
