@@ -393,9 +393,15 @@ class Ngspice:
         for node, sense, level in stops or ():
             self.command(f"stop when time > {after:.6g} when v({node}) {sense} {level:.6g}")
         self.command(f"tran {step:.4g} {stop:.6g}")
-        end = self.value("time[length(time)-1]")
+        end = self.value("time[length(time)-1]") if self.value("length(time)") > 1 else 0.0
         if stops:
             self.clear_stops()
+            if end <= after:
+                # ngspice can judge a stop condition at the operating point against the
+                # previous run's values and halt there. Such a run is repeated once
+                # without the conditions, to its full length.
+                self.command(f"tran {step:.4g} {stop:.6g}")
+                end = self.value("time[length(time)-1]")
         values = {}
         for name, expression in (vectors or {}).items():
             self.command(f"let {name} = {expression}")

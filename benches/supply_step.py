@@ -15,6 +15,7 @@ A shift is the difference of two trip points, and the largest is printed as shif
 
 import concurrent.futures
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -96,6 +97,22 @@ Cdout dout 0 50f
 """
 
 
+def schematic_core(netlist, root, folder):
+    """The bench's netlist with the core's extracted view replaced by its schematic.
+
+    The specification sets the supply-step row on the schematic. The extracted core
+    tripled the time of this testbench, the longest of CI, so it is swapped out here
+    and the other blocks stay as the netlist gives them.
+    """
+    text = netlist.read_text()
+    found = re.search(r"^\.subckt\s+haboc_core\s.*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
+    if not found:
+        return netlist
+    cells = folder / "cells_schematic_core.spice"
+    cells.write_text(text[:found.start()] + f".include {root}/cells/haboc_core.spice\n" + text[found.end():])
+    return cells
+
+
 def group(deck, folder, vdd, name, slot, code):
     """Base trip and every step case of one range and code, in an ngspice process of its own."""
     window, span, resolution = WINDOW_MV * 1e-3, SPAN_MV * 1e-3, RESOLUTION_MV * 1e-3
@@ -162,8 +179,8 @@ def main():
     root = Path(__file__).resolve().parent.parent
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "supply_step.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                                start=START))
+    netlist = schematic_core(Path(os.environ["SIGNOFF_NETLIST"]), root, folder)
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=root, start=START))
 
     # Each range and code runs in its own ngspice process, so that the longest
     # testbench of CI does not set its wall time; each process has one thread.

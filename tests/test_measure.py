@@ -424,3 +424,50 @@ def test_pipe_decision_stops_when_the_decision_is_made(tmp_path):
         assert spice.value("time[length(time)-1]") == pytest.approx(20e-9)
     finally:
         spice.close()
+
+
+# ----------------------------------------------------------------------------
+# Run halted at its operating point
+# ----------------------------------------------------------------------------
+
+class ScriptedSpice(measure.Ngspice):
+    """An Ngspice whose run lengths come from a list, with no process behind it."""
+
+    def __init__(self, ends):
+        self.ends = list(ends)
+        self.sent = []
+        self.end = None
+
+    def command(self, text):
+        self.sent.append(text)
+        if text.startswith("tran"):
+            self.end = self.ends.pop(0)
+        return []
+
+    def value(self, expression):
+        if expression == "length(time)":
+            return 1.0 if self.end is None else 100.0
+        if expression == "time[length(time)-1]":
+            if self.end is None:
+                raise measure.MeasureError("indexing a scalar (time)")
+            return self.end
+        return 1.0
+
+
+def test_run_halted_at_the_operating_point_is_repeated_without_stops():
+    spice = ScriptedSpice([None, 1e-8])
+    spice.decide("vos", 1e-3, 1e-11, 1e-8, stops=[("dout", ">", 0.96)], after=5e-9)
+    runs = [text for text in spice.sent if text.startswith(("tran", "stop"))]
+    assert runs == ["stop when time > 5e-09 when v(dout) > 0.96", "tran 1e-11 1e-08", "tran 1e-11 1e-08"]
+
+
+def test_run_halted_before_the_strobe_is_repeated():
+    spice = ScriptedSpice([2e-9, 1e-8])
+    spice.decide("vos", 1e-3, 1e-11, 1e-8, stops=[("dout", ">", 0.96)], after=5e-9)
+    assert sum(text.startswith("tran") for text in spice.sent) == 2
+
+
+def test_run_stopped_after_the_strobe_is_kept():
+    spice = ScriptedSpice([6e-9])
+    spice.decide("vos", 1e-3, 1e-11, 1e-8, stops=[("dout", ">", 0.96)], after=5e-9)
+    assert sum(text.startswith("tran") for text in spice.sent) == 1

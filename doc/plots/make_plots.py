@@ -6,7 +6,8 @@
 """Draw the datasheet's plots from the files that 'signoff run signoff/haboc.toml' leaves.
 
 It needs matplotlib, which the rest of the project does not. The plots name the run
-they come from in their titles (the testbench and corner); all are schematic figures.
+they come from in their titles (the testbench and corner); the core is extracted
+from its layout and every other block is schematic.
 """
 
 import argparse
@@ -40,7 +41,7 @@ def channel(run, out):
         axis.scatter(time[~right], overdrive[~right], s=60, facecolors="none", edgecolors="red", label="wrong")
     axis.set_xlabel("strobe time (us)")
     axis.set_ylabel("vin - threshold (mV)")
-    axis.set_title("Channel testbench, schematic, typical", fontsize=9)
+    axis.set_title("Channel testbench, extracted core, typical", fontsize=9)
     axis.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out / "channel_typical.png")
@@ -62,7 +63,7 @@ def offsets(run, out):
         axis.axvline(edge, color="red", linewidth=0.8)
     axis.set_xlabel("residual offset (mV)")
     axis.set_ylabel("samples")
-    axis.set_title("Offset testbench, schematic, typical, mismatch samples", fontsize=9)
+    axis.set_title("Offset testbench, extracted core, typical, mismatch samples", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "offset_typical.png")

@@ -102,7 +102,7 @@ runs of the startup and ladder testbenches.
 
 These figures are from the `startup` and `ladder` testbenches in the same CI run.
 
-The area is reported once the core is drawn.
+The drawn core measures 112.16 by 94.61 um (10611 um2, the layout's bounding box). The other blocks are not drawn yet.
 
 ## 4 Pins
 
@@ -143,39 +143,65 @@ The order inside slot 12 is made by gate delays in `haboc_drivers`: S9 S10 open
 200 to 600 ps after EQ, S1 opens at least 100 ps later, and S2 closes at least
 200 ps after S1 opens.
 
-## 6 Design files
+## 6 Layout
+
+The core (`haboc_core`: Gm1, Gm2, the followers, the switches, C1 C2 and the tap
+hold capacitor) is drawn by `layout/haboc_core.py` with gdstk from the kit's
+PCells, each generated on its own by KLayout. Its two halves are mirror images
+about EQ, M1 M2 and the C1 C2 units are placed in common centroid, M3 M4 and the
+followers are interdigitated with dummy gates at the array ends, and every row
+sits in a tie ring. The storage nodes E, F, P and Q run next to a supply shield,
+away from the switch gates and the inputs, because they float from EQ's opening
+to the strobe. The core measures 112.16 by 94.61 um. Its floorplan, routing and
+extracted capacitances are described in the note "Core layout".
+
+![Core layout](doc/plots/layout_core.png)
+
+The layout is checked by `signoff run signoff/core.toml` (the kit's KLayout DRC,
+LVS by Magic and netgen, extraction, and the storage loop's phase margin on the
+extracted core alone), by the kit's own KLayout LVS deck (`make layout-lvs`), and
+by `layout/rules.py` (`make layout-rules`), which measures the latch-up tie
+distance LU.b and the wide-metal spacing rules on the GDS. The channel's
+configuration simulates the extracted core in every testbench.
+
+## 7 Design files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `haboc_core` (with `haboc_gm1`, `haboc_gm2`, `haboc_follower`, `haboc_switch`), `haboc_bias`, `haboc_ladder`, `haboc_restorer`, `haboc_srlatch`, `haboc_drivers`, the top `haboc`, the sequencer's d_cosim view `haboc_seq.spice`, and the core's estimated wire loads |
+| `cells/` | one subcircuit a file: `haboc_core` (with `haboc_gm1`, `haboc_gm2`, `haboc_follower`, `haboc_switch`), `haboc_bias`, `haboc_ladder`, `haboc_restorer`, `haboc_srlatch`, `haboc_drivers`, the top `haboc` and the sequencer's d_cosim view `haboc_seq.spice` |
+| `layout/` | the core's layout script, the LVS netlist writer for the kit's deck, and the rule script |
 | `rtl/` | the sequencer `haboc_seq.sv`, its d_cosim wrapper and the script that builds it with `ngspice vlnggen` |
 | `sizing/` | gm/ID tables from ngspice sweeps, and the core's headroom inequalities |
-| `benches/` | ngspice testbenches, the measurement code and the trip searches; `gen_benches.py` writes the sequenced decks |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement and sizing code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and a note on every design failure met |
+| `benches/` | ngspice testbenches, the measurement code and the trip searches; `gen_benches.py` writes the sequenced decks; `crossings.toml` holds the crossing corners |
+| `signoff/` | the channel's configuration `haboc.toml`, the drawn core's `core.toml`, the mended crossing cases in `crossing.toml`, the locked limits and the pending list |
+| `tests/` | tests of the measurement, sizing, layout-rule and LVS-netlist code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the design review table, the crossing runs, the attempt records of the missed rows and a note on every design failure met |
 
-## 7 Building and testing
+## 8 Building and testing
 
 The project needs the machine's ngspice 45 (with `vlnggen` and d_cosim),
-Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command
-`signoff`, which judges every row. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on
-the pending list `signoff/pending`.
+Verilator, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit
+under `$PDK_ROOT`, gdstk from PyPI, and the sign-off command `signoff`, which
+judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off; `SIGNOFF OPEN` means that everything that failed is on the pending list
+`signoff/pending`.
 
 | Command | Effect |
 |---|---|
-| `make` | builds the sequencer library and the sizing tables, and prints the headroom inequalities |
+| `make` | builds the sequencer library and the sizing tables, and prints the headroom inequalities at the supply and 50 mV below it |
+| `make layout` | draws the core into `build/layout/haboc_core.gds` |
+| `make layout-lvs` | runs the kit's KLayout LVS on the core and fails on a mismatch |
+| `make layout-rules` | measures LU.b and the wide-metal spacing on the core's GDS and fails on a violation |
 | `make test` | the test command: checks the generated testbenches and runs the tests with pytest |
 | `make sim` | runs the whole channel at typical and prints its decisions |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs each block's shortest testbench at the four crossings, outside CI |
+| `make layout-plot` | redraws the layout picture |
 
-`.ci/run` installs make, patch and coreutils from Debian and numpy and pytest from
-PyPI into `build/venv`, builds everything, runs `make test`, then `signoff run` on
-every configuration, and prints `signoff/pending`.
+`.ci/run` installs make, patch and coreutils from Debian and numpy, pytest and
+gdstk from PyPI into `build/venv`, builds the sequencer, the tables and the
+layout, runs both LVS and rule targets and `make test`, then `signoff run` on
+every configuration, prints `signoff/pending`, and ends with its wall time and
+the CPU time (user and system) of all its steps.
 
-The whole of `.ci/run` on a clean clone took 60 minutes of wall time on this
-machine on 2026-12-25 (its own last line, `ci: wall time 60 minutes`); the load
-average stood near 8 while the benches ran. The offset bench's 80 mismatch samples and the
-supply-step bench's 36 trip searches take most of it. This is more than the
-plan's budget of 150 core-minutes for the whole run, and cutting it is open work.
+CI_TIME_PARAGRAPH
