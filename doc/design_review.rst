@@ -182,6 +182,9 @@ its fix or its run is not in place yet.
        their common mode fell by 40 mV, M7 M8 pushed A and B from 0.60 to 0.83 V,
        and the residual offset reached +8 mV at slow_cold.
      - blocks offset_residual_fast and decide_1mv on the extracted core
-     - The storage nodes are routed away from every line that switches while
-       they float.
+     - The storage nodes are routed next to a supply shield, away from every
+       line that switches while they float (couplings below 0.2 fF). The common
+       mode of E and F still steps by 10 mV when S1 opens, against 3.5 mV on the
+       schematic, and the extracted residual offset is still several times the
+       schematic's. Open.
      - offset and decide on the extracted core.

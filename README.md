@@ -27,27 +27,27 @@ offsets of both stages are stored at the output.
 
 ## 2 Results
 
-Every figure below was printed by one whole run of `.ci/run` on a clean clone of
-commit 1d8d1e5 on 2026-12-25 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
-OPEN). Every figure comes from the schematic: no part of the channel is drawn or
-extracted yet, so the rows whose limit names the extracted core are not signed off
-on their own terms even where the schematic meets them. The corner is the one
-where the figure is worst; "all" means typical, slow_cold and fast_hot.
+The figures below were printed by one whole run of `.ci/run` on a clean clone of
+commit 347f818 on 2026-12-25 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
+OPEN, every failure on the pending list). In that run the core is simulated from
+its extracted layout and every other block from its schematic; the source column
+says which rows that touches. The corner is the one where the figure is worst;
+"all" means typical, slow_cold and fast_hot.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| `decide_1mv` | 0 wrong decisions | 0 of 24 at each corner (tap error at the strobe at most 0.46 mV) | all | schematic | met on the schematic; extracted core pending |
-| `function_typical` | 0 wrong decisions | 0 of 28 | typical | schematic | met |
-| `delay_10mv` | at most 15 ns | 8.92 ns (8.53 ns the other sign) | slow_cold | schematic | met on the schematic; extracted core pending |
-| `rate_20msps` (stretch) | 0 wrong decisions | 2 of 12 | typical | schematic | missed, stretch row |
-| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | -4.75 to +5.99 mV (mean +0.62, sigma 1.79); typical -3.07 to +2.03 mV | slow_cold | schematic | pending |
-| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | -2.41 to +1.99 mV (mean -0.21, sigma 0.73); typical -1.74 to +0.34 mV | slow_cold | schematic | pending |
-| `offset_raw` (printed only) | none | -20.16 to +19.61 mV typical; -22.71 to +22.04 mV slow_cold | typical, slow_cold | schematic | printed |
-| `supply_step` | at most 2 mV | 3.76 mV (fast range, code 63, 50 mV down 3 ns before the strobe); 0.97 mV typical, 0.53 mV fast_hot | slow_cold | schematic | pending |
-| `current_fast` | at most 140 uA | 122.0 uA | typical | schematic | met |
-| `current_lp` | at most 20 uA | 18.86 uA | typical | schematic | met |
-| `storage_loop_pm` | at least 45 deg | 102.6 deg (fast range); 116.9 deg slow_cold, 126.8 deg typical | fast_hot | schematic | met |
-| `bias_start` | 0.95 to 1.05 | 0.9997 to 1.0001 | all | schematic | met |
+| `decide_1mv` | 0 wrong decisions | 0 of 32 at each corner; 16 decisions of 1.08 to 1.12 mV judged at each | all | extracted core | met |
+| `function_typical` | 0 wrong decisions | 0 of 28 | typical | extracted core | met |
+| `delay_10mv` | at most 15 ns | 9.60 ns (9.40 ns the other sign) | slow_cold | extracted core | met |
+| `rate_20msps` (stretch) | 0 wrong decisions | 5 of 15 | typical | extracted core | missed, stretch row |
+| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | no figure: 12 of 80 runs stopped (see below); over the samples that ran, 6.88 mV typical (mean +1.41, sigma 1.82, 36 samples) and 13.2 mV slow_cold (mean +3.72, sigma 3.17, 33 samples) | slow_cold | extracted core | pending |
+| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | no figure, as above; 4.12 mV typical (mean +0.04, sigma 1.36) and 5.38 mV slow_cold (mean +0.12, sigma 1.75) over the samples that ran | slow_cold | extracted core | pending |
+| `offset_raw` (printed only) | none | sigma 5.23 mV typical, 6.11 mV slow_cold over the samples that ran | | extracted core | printed |
+| `supply_step` | at most 2 mV | no figure: two of three runs stopped with a time step too small; 3.70 mV at slow_cold from a single-bench run (fast range, code 63, step down at the start of slot 12, nominal devices) | slow_cold | schematic | pending |
+| `current_fast` | at most 140 uA | 121.7 uA | typical | schematic blocks, extracted core | met |
+| `current_lp` | at most 20 uA | 18.83 uA | typical | schematic blocks, extracted core | met |
+| `storage_loop_pm` | at least 45 deg | 104.8 deg (fast range); 112.1 deg typical | fast_hot | extracted core | met |
+| `bias_start` | 0.95 to 1.05 | 0.9999 to 1.0001 | all | schematic | met |
 | `bias_start_current` | at least 0.1 uA | 0.320 uA | slow_cold | schematic | met |
 | `model_delay` | at most 20 % | none | | | pending: the model is not built |
 | `model_noise` (stretch) | at most 300 uV | none | | | pending: the model is not built |
@@ -58,17 +58,27 @@ where the figure is worst; "all" means typical, slow_cold and fast_hot.
 | `eq_to_cross_gap` (own) | 200 to 600 ps | 294 to 455 ps | fast_hot to slow_cold | schematic | met |
 | `driver_timing` (own) | 0 gaps out of bounds | 0 | all | schematic | met |
 | `tap_settling` (own) | at most 6.6 kohm | 3.88 kohm | slow_cold | schematic | met |
+| `core_loop_pm` (core, own) | at least 45 deg | 103.1 deg | fast_hot | extracted core alone | met |
+| `bias_start_crossing` (own) | 0.95 to 1.05 | met | ss, 1.08 V, -40 C, bcs | schematic | met |
 | planted fault `startup_cut` | caught by `bias_start` | caught | | schematic | met |
+| planted fault `caps_swapped` | caught by the core's LVS | caught | | layout | met |
 
-The open items and their reasons are in `signoff/pending`; the attempts at the
-missed rows are recorded in `doc/attempts/`. The offset bench also prints the drift
-of A - B during slot 11: its 3 sigma band is -2.29 to +1.83 mV in the fast range at
-typical and -6.85 to +6.54 mV at slow_cold, which is where the residual offset
-comes from.
+The offset runs that stopped were halted at their operating point by the
+testbench's early-stop condition, which ngspice judged against the previous
+run's values. Such a run is now repeated without the condition. The supply-step
+testbench now simulates the schematic core, as the specification sets that row.
+Neither change had been through a whole CI run when these figures were taken.
+
+On the schematic the present core gives 2.00 mV (slow_cold) and 2.46 mV
+(typical) in the fast range and 2.63 mV (slow_cold) in the low-power range over
+8 samples, so most of the extracted residual comes from the drawn core. Its
+storage nodes E and F still step by about 10 mV in common mode when S1 opens,
+against 3.5 mV on the schematic. The attempts at the missed rows are recorded in
+`doc/attempts/`, and the corner crossings in `doc/crossings.rst`.
 
 The two plots below were drawn by `doc/plots/make_plots.py` from the files of the
 same run: every decision of the channel testbench at typical, and the residual
-offsets of the 40 mismatch samples at typical in both ranges.
+offsets of the mismatch samples at typical in both ranges.
 
 ![Channel decisions at typical](doc/plots/channel_typical.png)
 
@@ -100,7 +110,7 @@ runs of the startup and ladder testbenches.
 | tap settling to 0.1 mV after a code step (63 to 0, 0 to 63, to 32), slowest | 48.0 ns | 55.6 ns | 40.5 ns |
 | tap kick from a 50 mV supply step at codes 0 and 63, peak | 0.31 mV | 0.23 mV | 0.37 mV |
 
-These figures are from the `startup` and `ladder` testbenches in the same CI run.
+These figures are from the `startup` and `ladder` testbenches in the same CI run (schematic).
 
 The drawn core measures 112.16 by 94.61 um (10611 um2, the layout's bounding box). The other blocks are not drawn yet.
 
@@ -204,4 +214,10 @@ layout, runs both LVS and rule targets and `make test`, then `signoff run` on
 every configuration, prints `signoff/pending`, and ends with its wall time and
 the CPU time (user and system) of all its steps.
 
-CI_TIME_PARAGRAPH
+The whole of `.ci/run` on a clean clone of commit 347f818 took 40 minutes of wall
+time and 295.5 core-minutes of CPU on this 8-core machine on 2026-12-25 (its own
+last lines). That is over the budget of 30 minutes and 200 core-minutes, and a
+2-core machine would need about 150 minutes, past CI's limit of 120. Most of it
+was the supply-step testbench on the extracted core and the 80 offset samples.
+The supply-step testbench now runs on the schematic core in four ngspice
+processes; cutting the rest is open work and stands in the pending list.
