@@ -134,3 +134,14 @@ samples, because of its 28 searches of 3 to 5 runs of about 12 CPU-seconds, of
 which some 2 seconds are the operating point. The longest single job, a
 supply-step run at slow_cold of about 24 minutes, sets the wall time on 8
 cores, to which the build and tests add a few minutes.
+
+4 First whole run with the extracted core
+-----------------------------------------
+
+The whole ``.ci/run`` on a clean clone of commit 347f818 took 40 minutes and
+295.5 core-minutes. Its supply-step runs were still going 20 minutes after the
+other testbenches had ended: with the extracted core (58 transistors and about
+300 capacitors in place of 33 transistors) one trip-search run costs about three
+times as much. The specification sets the supply-step row on the schematic, so
+that testbench now swaps the extracted core of its netlist for the schematic one
+and runs its four range and code groups in four ngspice processes.
