@@ -74,7 +74,7 @@ On the schematic the present core gives 2.00 mV (slow_cold) and 2.46 mV
 8 samples, so most of the extracted residual comes from the drawn core. Its
 storage nodes E and F still step by about 10 mV in common mode when S1 opens,
 against 3.5 mV on the schematic. The attempts at the missed rows are recorded in
-`doc/attempts/`, and the corner crossings in `doc/crossings.rst`.
+`doc/attempts/`, and the crossing runs in the document "Corner crossings" under `doc/`.
 
 The two plots below were drawn by `doc/plots/make_plots.py` from the files of the
 same run: every decision of the channel testbench at typical, and the residual
