@@ -28,7 +28,7 @@ offsets of both stages are stored at the output.
 ## 2 Results
 
 The figures below were printed by one whole run of `.ci/run` on a clean clone of
-commit 347f818 on 2026-12-25 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
+commit 92ae293 on 2026-12-25 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
 OPEN, every failure on the pending list). In that run the core is simulated from
 its extracted layout and every other block from its schematic; the source column
 says which rows that touches. The corner is the one where the figure is worst;
@@ -40,10 +40,10 @@ says which rows that touches. The corner is the one where the figure is worst;
 | `function_typical` | 0 wrong decisions | 0 of 28 | typical | extracted core | met |
 | `delay_10mv` | at most 15 ns | 9.60 ns (9.40 ns the other sign) | slow_cold | extracted core | met |
 | `rate_20msps` (stretch) | 0 wrong decisions | 5 of 15 | typical | extracted core | missed, stretch row |
-| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | no figure: 12 of 80 runs stopped (see below); over the samples that ran, 6.88 mV typical (mean +1.41, sigma 1.82, 36 samples) and 13.2 mV slow_cold (mean +3.72, sigma 3.17, 33 samples) | slow_cold | extracted core | pending |
-| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | no figure, as above; 4.12 mV typical (mean +0.04, sigma 1.36) and 5.38 mV slow_cold (mean +0.12, sigma 1.75) over the samples that ran | slow_cold | extracted core | pending |
-| `offset_raw` (printed only) | none | sigma 5.23 mV typical, 6.11 mV slow_cold over the samples that ran | | extracted core | printed |
-| `supply_step` | at most 2 mV | no figure: two of three runs stopped with a time step too small; 3.70 mV at slow_cold from a single-bench run (fast range, code 63, step down at the start of slot 12, nominal devices) | slow_cold | schematic | pending |
+| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | 6.75 mV typical (mean +1.48, sigma 1.76, 40 samples); at slow_cold 4 of 40 samples lay beyond the +10 mV search window, and the other 36 give 13.3 mV (mean +3.90, sigma 3.12) | slow_cold | extracted core | pending |
+| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | 4.08 mV typical (mean +0.15, sigma 1.31, 40 samples); 5.20 mV slow_cold over the 36 samples that ran (mean +0.14, sigma 1.69) | slow_cold | extracted core | pending |
+| `offset_raw` (printed only) | none | printed for every sample | | extracted core | printed |
+| `supply_step` | at most 2 mV | 3.70 mV (fast range, code 63); 0.82 mV typical, 0.37 mV fast_hot | slow_cold | schematic | pending |
 | `current_fast` | at most 140 uA | 121.7 uA | typical | schematic blocks, extracted core | met |
 | `current_lp` | at most 20 uA | 18.83 uA | typical | schematic blocks, extracted core | met |
 | `storage_loop_pm` | at least 45 deg | 104.8 deg (fast range); 112.1 deg typical | fast_hot | extracted core | met |
@@ -63,11 +63,10 @@ says which rows that touches. The corner is the one where the figure is worst;
 | planted fault `startup_cut` | caught by `bias_start` | caught | | schematic | met |
 | planted fault `caps_swapped` | caught by the core's LVS | caught | | layout | met |
 
-The offset runs that stopped were halted at their operating point by the
-testbench's early-stop condition, which ngspice judged against the previous
-run's values. Such a run is now repeated without the condition. The supply-step
-testbench now simulates the schematic core, as the specification sets that row.
-Neither change had been through a whole CI run when these figures were taken.
+In the run before it (commit 347f818) 12 of the 80 offset runs stopped at their
+operating point, where ngspice judged the testbench's early-stop condition
+against the previous run's values; such a run is now repeated without the
+condition (see the note "Early stop at the operating point").
 
 On the schematic the present core gives 2.00 mV (slow_cold) and 2.46 mV
 (typical) in the fast range and 2.63 mV (slow_cold) in the low-power range over
@@ -214,10 +213,11 @@ layout, runs both LVS and rule targets and `make test`, then `signoff run` on
 every configuration, prints `signoff/pending`, and ends with its wall time and
 the CPU time (user and system) of all its steps.
 
-The whole of `.ci/run` on a clean clone of commit 347f818 took 40 minutes of wall
-time and 295.5 core-minutes of CPU on this 8-core machine on 2026-12-25 (its own
-last lines). That is over the budget of 30 minutes and 200 core-minutes, and a
-2-core machine would need about 150 minutes, past CI's limit of 120. Most of it
-was the supply-step testbench on the extracted core and the 80 offset samples.
-The supply-step testbench now runs on the schematic core in four ngspice
-processes; cutting the rest is open work and stands in the pending list.
+The whole of `.ci/run` on a clean clone of commit 92ae293 took 35 minutes of wall
+time and 249.5 core-minutes of CPU on this 8-core machine on 2026-12-25 (its own
+last lines), against 40 minutes and 295.5 core-minutes on commit 347f818, whose
+supply-step testbench still ran on the extracted core. Both are over the budget of
+30 minutes and 200 core-minutes, and a 2-core machine would need about 125
+minutes, past CI's limit of 120. The 80 offset samples on the extracted core and
+the supply-step testbench take most of it; cutting them is open work and stands
+in the pending list.
