@@ -257,20 +257,27 @@ def trip_search(decide, low, high, resolution, limit=40, checked=False):
     raise MeasureError(f"the trip search did not reach {resolution:g} in {limit} steps")
 
 
-def trip_secant(decide, centre, span, resolution, window, limit=4, slope=None):
-    """Trip point from a secant on analog figures, confirmed on the decision.
+def trip_timed(decide, centre, span, resolution, window, limit=4, slope=None):
+    """Trip point of a decision read at a deadline, from the regeneration and its timing.
 
-    decide(offset) returns (decision, figures). Each figure is monotone in the offset
-    near the trip point and zero close to it, the first over the widest range and the
-    last the closest; a figure that a run cannot give is nan. The first secant runs on
-    the first figure through centre - span and centre + span, or from centre alone
-    when the slope of the first figure is given, and each later one on the next figure
-    through the last two runs. Each estimate is confirmed by decide half a resolution
-    below and above it, where no earlier answer settles that side already. The result
-    stands once a 0 and a 1 lie at most a resolution apart, and is their midpoint. After
-    limit estimates, or when an estimate leaves centre +- window, repeats a run or a
-    figure is missing, the search bisects between the nearest known answers, checking the window's ends
-    first where no answer bounds that side.
+    decide(offset) returns (decision, growth, lateness). The decision is dout at the
+    deadline, where a decision still to come reads 0. growth is linear in the offset and
+    falls through zero at v0, where the regeneration turns from 0 to 1. lateness is
+    exp((deadline - t)/tau) - 1 for a run that regenerates towards 1 and sets dout at t,
+    with tau its regeneration time constant, and nan for a run towards 0. Since
+    regeneration gives t = t0 - tau ln(offset - v0), 1 + lateness is proportional to
+    offset - v0: lateness is linear in the offset, -1 at v0 and zero at the trip point.
+    A figure that a run cannot give is nan.
+
+    The first runs are at centre - span and centre + span, or at centre alone when the
+    slope of growth is given, and give v0; once runs bound the trip point on both sides,
+    v0 comes from the growth of the two nearest. Each estimate comes from the two runs of
+    finite lateness nearest the trip point, or from one such run and v0, or is v0 itself,
+    and is confirmed by decide half a resolution below and above it, where no earlier
+    answer settles that side already. The result stands once a 0 and a 1 lie at most a
+    resolution apart, and is their midpoint. After limit estimates, or when an estimate
+    leaves centre +- window or repeats an earlier estimate, the search bisects between the nearest
+    known answers, checking the window's ends first where no answer bounds that side.
     """
     if resolution <= 0 or not 0 < span < window:
         raise MeasureError("the resolution, span or window is not positive, or the span exceeds the window")
@@ -280,14 +287,14 @@ def trip_secant(decide, centre, span, resolution, window, limit=4, slope=None):
 
     def run(offset):
         nonlocal zero, one
-        decision, figures = decide(offset)
+        decision, growth, lateness = decide(offset)
         if decision == 0 and (zero is None or offset > zero):
             zero = offset
         if decision == 1 and (one is None or offset < one):
             one = offset
         if zero is not None and one is not None and zero > one:
             raise MeasureError(f"the decision is 0 at {zero:g} above a 1 at {one:g}, so it has no single trip point")
-        points.append((offset, [figures] if isinstance(figures, float) else list(figures)))
+        points.append((offset, growth, lateness))
         return decision
 
     def closed():
@@ -295,31 +302,51 @@ def trip_secant(decide, centre, span, resolution, window, limit=4, slope=None):
 
     if slope:
         run(centre)
-        start = points[-1][1]
-        pair = [points[-1], (centre + span, [start[0] + slope * span] + [math.nan] * (len(start) - 1))]
+        start, growth, _ = points[0]
+        v0 = start - growth / slope if math.isfinite(growth) else None
     else:
         run(centre - span)
         run(centre + span)
-        pair = points[-2:]
-    for index in range(limit):
+        (first, before, _), (second, after, _) = points
+        v0 = second - after * (second - first) / (after - before) \
+            if math.isfinite(after - before) and after != before else None
+
+    def turn():
+        # the growth's zero from the runs that bound the trip point, once both sides are known
+        if zero is not None and one is not None:
+            (first, before, _), (second, after, _) = (next(point for point in points if point[0] == offset)
+                                                      for offset in (zero, one))
+            if math.isfinite(after - before) and after != before:
+                return second - after * (second - first) / (after - before)
+        return v0
+
+    def estimate():
+        timed = sorted((point for point in points if math.isfinite(point[2])), key=lambda point: abs(point[2]))
+        if len(timed) >= 2 and timed[0][2] != timed[1][2]:
+            (first, before), (second, after) = (timed[0][0], timed[0][2]), (timed[1][0], timed[1][2])
+            return second - after * (second - first) / (after - before)
+        start = turn()
+        if start is None:
+            return None
+        if timed and timed[0][0] > start and timed[0][2] > -1:
+            return start + (timed[0][0] - start) / (1 + timed[0][2])
+        return start
+
+    guesses = []
+    for _ in range(limit):
         if closed():
             return (zero + one) / 2
-        (first, before), (second, after) = pair if index == 0 else points[-2:]
-        pick = min(index, len(before) - 1)
-        before, after = before[pick], after[pick]
-        if not math.isfinite(after - before) or after == before:
+        guess = estimate()
+        if guess is None or not math.isfinite(guess):
             break
-        estimate = second - after * (second - first) / (after - before)
-        if not low < estimate - resolution / 2 or not estimate + resolution / 2 < high:
+        if not low < guess - resolution / 2 or not guess + resolution / 2 < high:
             break
-        # A figure whose zero sits off the trip point gives the same estimate again.
-        if index and any(abs(estimate - offset) < resolution / 2 for offset, _ in points):
+        if any(abs(guess - earlier) < resolution / 2 for earlier in guesses):
             break
-        for offset in (estimate - resolution / 2, estimate + resolution / 2):
+        guesses.append(guess)
+        for offset in (guess - resolution / 2, guess + resolution / 2):
             if not (zero is not None and offset <= zero or one is not None and offset >= one):
                 run(offset)
-        if len(points) < 2 or points[-1][0] == points[-2][0]:
-            break
     if closed():
         return (zero + one) / 2
     if zero is None:
@@ -349,7 +376,9 @@ class Ngspice:
                                         stderr=subprocess.STDOUT, text=True, bufsize=1, env={**os.environ, "OMP_NUM_THREADS": "1"})
         self.command("echo loaded")
 
-    def command(self, text):
+    def command(self, text, tolerate=None):
+        """Send one command and return its output lines; an error line fails, unless it
+        matches the regular expression tolerate."""
         self.process.stdin.write(f"{text}\necho {self.MARK}\n")
         self.process.stdin.flush()
         lines = []
@@ -362,7 +391,8 @@ class Ngspice:
                 break
             lines.append(line.rstrip("\n"))
         self.log.flush()
-        bad = [line for line in lines if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line)]
+        bad = [line for line in lines if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line)
+               and not (tolerate and re.search(tolerate, line))]
         if bad:
             raise MeasureError(f"ngspice: {bad[0].strip()} during '{text}'; see {self.log.name}")
         return lines
@@ -414,6 +444,43 @@ class Ngspice:
         level = self.value("v(dout)[length(v(dout))-1]")
         supply = self.value(f"v({supply})[length(v({supply}))-1]")
         return int(level > threshold * supply), values
+
+    def measure(self, name, clause):
+        """A 'meas tran' result, or nan where the measure finds nothing: ngspice then prints
+        that the measure is out of interval, or that it failed."""
+        failed = rf"(?i)\bmeasure\s+{name}\b.*out of interval|\bmeas tran {name}\b.*failed"
+        lines = self.command(f"meas tran {name} {clause}", tolerate=failed)
+        if any(re.search(failed, line) for line in lines):
+            return math.nan
+        return self.value(name)
+
+    def decide_timed(self, source, offset, step, strobe, deadline, stop, probes=(), vectors=None, threshold=0.5,
+                     supply="vddd", stops=None, levels=(0.02, 0.08)):
+        """One decision read at the deadline, with the time at which dout rose and the
+        regeneration time constant towards 1.
+
+        The run starts at the operating point and halts once one of stops holds after the
+        strobe (as in decide), or at stop, which lies after the deadline so that a late
+        decision towards 1 still gives its time. The decision is dout at the deadline, or at
+        the end of a run that halted before it. A - B falls from its value at the strobe as the core
+        regenerates towards 1; the time constant comes from the times at which it has
+        fallen by the two levels, in V. Probes are read as in decide. Returns the decision,
+        the probes, the time of dout's rise and the time constant, the last two nan where
+        the run does not show them.
+        """
+        decision, values = self.decide(source, offset, step, stop, probes, vectors, threshold, supply,
+                                       stops=stops, after=strobe)
+        end = self.value("time[length(time)-1]")
+        level = self.value(f"v({supply})[length(v({supply}))-1]") * threshold
+        if end > deadline:
+            decision = int(self.measure("dout_deadline", f"find v(dout) at={deadline:.6g}") > level)
+        rise = self.measure("dout_rise", f"when v(dout)={level:.6g} rise=1 td={strobe:.6g}")
+        self.command("let dab = v(a) - v(b)")
+        start = self.measure("dab_strobe", f"find dab at={strobe:.6g}")
+        near, far = (self.measure(f"dab_fall{index}", f"when dab={start - drop:.6g} fall=1 td={strobe:.6g}")
+                     for index, drop in enumerate(levels))
+        tau = (far - near) / math.log(levels[1] / levels[0]) if far > near else math.nan
+        return decision, values, rise, tau
 
     def clear_stops(self):
         for line in self.command("status"):

@@ -11,6 +11,7 @@ which a long auto-zero converges to, and stops as soon as the decision is made, 
 at the end of slot 14.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -26,15 +27,19 @@ RESOLUTION_MV = 0.05
 PROBES = [("ab11_start", "ab", 2.25), ("ab11", "ab", 2.95), ("ab12", "ab", 3.95),
           ("ef_eq", "ef", 3.0), ("ef_strobe", "ef", 4.0)]
 
-# Growth of A - B over windows after the strobe, in slots. A - B itself starts from the
-# stored offset, so its growth is what falls through zero near the trip point. The early
-# window is linear over several mV, but the settling of slot 12 still moves its zero
-# (0.04 mV in one slow_cold sample); the late one is closer but saturates within 1 mV.
-GROWTH = {"fast": ((0.1, 0.3), (0.3, 0.7)), "lp": ((0.04, 0.15), (0.2, 0.3))}
+# Growth of A - B over a window after the strobe, in slots. A - B itself starts from the
+# stored offset, so its growth is what falls through zero where the regeneration turns
+# from 0 to 1. The fast window is linear in the input over several mV. In the low-power
+# range an early window (0.04 to 0.15 slot) turned up to 0.1 mV away from the decision,
+# while this one, about two regeneration time constants on, turned within 0.01 mV of it
+# through runs at +-1 mV (four samples, typical and slow_cold, extracted core).
+GROWTH = {"fast": (0.1, 0.3), "lp": (0.2, 0.3)}
 
-# A run stops once dout has risen or the restorer has reset the latch, which starts at 0.
-# Otherwise dout is read at the end of slot 14, before valid would rise.
+# dout is read at the end of slot 14, before valid rises. A run goes on for up to two
+# slots more, until dout has risen or the restorer has reset the latch, which starts at 0,
+# so that a decision towards 1 that comes too late still gives its time.
 DEADLINE_SLOTS = 6
+EXTRA_SLOTS = 2
 
 DECK = """HABOC residual offset, one sample
 .include "{header}"
@@ -76,7 +81,10 @@ XLAT  sn rn dout vddd 0 haboc_srlatch
 Cdout dout 0 50f
 
 .ic v(xlat.q)=0 v(xlat.qb)={{vdd}}
-.options method=gear reltol=1e-4 noinit rshunt=1e12
+* Newton and gmin stepping both fail at the operating point, and source stepping
+* finds it; without the gmin steps it takes 0.25 s in place of 2.3 s, at the same
+* node voltages to 1e-10 V (extracted core, typical).
+.options method=gear reltol=1e-4 noinit rshunt=1e12 gminsteps=0
 .end
 """
 
@@ -98,16 +106,20 @@ def main():
                 spice.command(f"alterparam slot={slot:.6g}")
                 spice.command("reset")
             probes = [(probe, vector, when * slot) for probe, vector, when in PROBES]
-            for index, times in enumerate(GROWTH[name]):
-                probes += [(f"growth{index}_{end}", "ab", (4 + when) * slot) for end, when in zip("ab", times)]
+            probes += [(f"growth_{end}", "ab", (4 + when) * slot) for end, when in zip("ab", GROWTH[name])]
             seen = {}
 
-            def decide(offset):
-                decision, seen[offset] = spice.decide("vos", offset, slot / 50, DEADLINE_SLOTS * slot, probes, vectors,
-                                                      stops=stops, after=4 * slot)
-                return decision, [seen[offset][f"growth{index}_b"] - seen[offset][f"growth{index}_a"] for index in (0, 1)]
+            def growth(values):
+                return values["growth_b"] - values["growth_a"]
 
-            trip = measure.trip_secant(decide, 0.0, SPAN_MV * 1e-3, RESOLUTION_MV * 1e-3, SEARCH_MV * 1e-3)
+            def decide(offset):
+                decision, seen[offset], rise, tau = spice.decide_timed(
+                    "vos", offset, slot / 50, 4 * slot, DEADLINE_SLOTS * slot, (DEADLINE_SLOTS + EXTRA_SLOTS) * slot,
+                    probes, vectors, stops=stops)
+                lateness = math.exp((DEADLINE_SLOTS * slot - rise) / tau) - 1 if math.isfinite(rise - tau) else math.nan
+                return decision, growth(seen[offset]), lateness
+
+            trip = measure.trip_timed(decide, 0.0, SPAN_MV * 1e-3, RESOLUTION_MV * 1e-3, SEARCH_MV * 1e-3)
             print(f"residual_{name}_mv = {trip * 1e3:.4f}")
             print(f"runs_{name} = {len(seen)}")
             low, high = seen[-SPAN_MV * 1e-3], seen[SPAN_MV * 1e-3]
@@ -116,6 +128,10 @@ def main():
             if gain <= 0:
                 raise measure.MeasureError(f"Gm1 shows no gain in slot 12 ({gain:.3g})")
             print(f"gain_{name} = {gain:.4f}")
+            # where the regeneration turns, from the growth of the first two runs; the trip
+            # point lies above it by what the deadline leaves of late decisions towards 1
+            turn = SPAN_MV * 1e-3 * (growth(low) + growth(high)) / (growth(low) - growth(high))
+            print(f"turn_{name}_mv = {turn * 1e3:.4f}")
             print(f"drift11_{name}_mv = {(high['ab11'] - high['ab11_start']) * 1e3:.4f}")
             nearest = seen[min(seen, key=lambda offset: abs(offset - trip))]
             print(f"ef_eq_{name}_mv = {nearest['ef_eq'] * 1e3:.4f}")

@@ -14,6 +14,7 @@ A shift is the difference of two trip points, and the largest is printed as shif
 """
 
 import concurrent.futures
+import math
 import os
 import re
 import sys
@@ -26,9 +27,11 @@ WINDOW_MV = 8.0
 SPAN_MV = 1.0
 RESOLUTION_MV = 0.2
 PROCESSES = 4
-# A run stops once dout has risen or the restorer has reset the latch, which starts at 0.
-# Otherwise dout is read at the end of slot 14, before valid would rise.
+# dout is read at the end of slot 14, before valid rises. A run goes on for up to two
+# slots more, until dout has risen or the restorer has reset the latch, which starts at 0,
+# so that a decision towards 1 that comes too late still gives its time.
 DEADLINE_SLOTS = 2
+EXTRA_SLOTS = 2
 
 # Slot 11 starts a slot and a quarter into the run. An operating point taken with EQ
 # closed can hold A and B near the supply in the low-power range, a state that the
@@ -38,9 +41,9 @@ START = 1.25
 # step times in slots from the start of slot 11, plus a time in s
 TIMES = {"slot12": (1.0, 0.0), "late": (2.0, -3e-9), "strobe": (2.0, 0.0)}
 
-# Growth of A - B over windows after the strobe, in slots, as in the offset testbench;
-# the early fast window starts after the edge of a step at the strobe
-GROWTH = {"fast": ((0.2, 0.4), (0.3, 0.7)), "lp": ((0.04, 0.15), (0.2, 0.3))}
+# Growth of A - B over a window after the strobe, in slots, as in the offset testbench;
+# the fast window starts after the edge of a step at the strobe
+GROWTH = {"fast": (0.2, 0.4), "lp": (0.2, 0.3)}
 
 DECK = """HABOC supply step, one corner
 .include "{header}"
@@ -118,9 +121,8 @@ def group(deck, folder, vdd, name, slot, code):
     window, span, resolution = WINDOW_MV * 1e-3, SPAN_MV * 1e-3, RESOLUTION_MV * 1e-3
     stops = [("dout", ">", 0.8 * vdd), ("rn", "<", vdd / 2)]
     strobe = (START + 2) * slot
-    probes = []
-    for index, times in enumerate(GROWTH[name]):
-        probes += [(f"growth{index}_{end}", "ab", strobe + when * slot) for end, when in zip("ab", times)]
+    probes = [(f"growth_{end}", "ab", strobe + when * slot) for end, when in zip("ab", GROWTH[name])]
+    deadline = strobe + DEADLINE_SLOTS * slot
     lines, moves = [], []
     spice = measure.Ngspice(deck, folder / f"supply_step_{name}_code{code}.log")
     try:
@@ -135,29 +137,33 @@ def group(deck, folder, vdd, name, slot, code):
             spice.command("reset")
 
             def decide(offset):
-                arguments = (slot / 50, strobe + DEADLINE_SLOTS * slot, probes, {"ab": "v(a) - v(b)"})
+                arguments = (slot / 50, strobe, deadline, deadline + EXTRA_SLOTS * slot, probes, {"ab": "v(a) - v(b)"})
                 try:
-                    decision, seen = spice.decide("vos", offset, *arguments, supply="vsup", stops=stops,
-                                                  after=strobe)
-                except measure.MeasureError as error:
+                    decision, seen, rise, tau = spice.decide_timed("vos", offset, *arguments, supply="vsup",
+                                                                   stops=stops)
+                except measure.MeasureError:
                     # A run at slow_cold (fast range, code 0, step down at the strobe,
                     # 3.66 mV) stopped at its first time point without convergence. A
                     # failed run is repeated once 1 uV higher, and a second failure
                     # stops the bench.
-                    lines.append(f"supply_step: retried 1 uV above {offset * 1e3:.4f} mV after: {error}")
-                    decision, seen = spice.decide("vos", offset + 1e-6, *arguments, supply="vsup", stops=stops,
-                                                  after=strobe)
-                figures[offset] = [seen[f"growth{index}_b"] - seen[f"growth{index}_a"] for index in (0, 1)]
-                return decision, figures[offset]
+                    # The note names the log that holds ngspice's message rather than
+                    # repeating it, since the repeated run gives the figure.
+                    lines.append(f"supply_step: the run at {offset * 1e3:.4f} mV did not converge, see "
+                                 f"{spice.log.name}; repeated 1 uV higher")
+                    decision, seen, rise, tau = spice.decide_timed("vos", offset + 1e-6, *arguments, supply="vsup",
+                                                                   stops=stops)
+                figures[offset] = seen["growth_b"] - seen["growth_a"]
+                lateness = math.exp((deadline - rise) / tau) - 1 if math.isfinite(rise - tau) else math.nan
+                return decision, figures[offset], lateness
 
             figures = {}
-            trip = measure.trip_secant(decide, centre, span, resolution, window, slope=slope)
+            trip = measure.trip_timed(decide, centre, span, resolution, window, slope=slope)
             return trip, figures
 
         # The step searches start from the slope of the early figure at the base
         # trip point, which saves a run each.
         base, figures = search(0.0, 0.0, START * slot)
-        slope = (figures[span][0] - figures[-span][0]) / (2 * span)
+        slope = (figures[span] - figures[-span]) / (2 * span)
         lines.append(f"trip_{name}_code{code}_mv = {base * 1e3:.4f}")
         for label, (slots, offset) in TIMES.items():
             # the shift of a step down is near the opposite of the shift up

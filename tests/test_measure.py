@@ -249,78 +249,107 @@ def test_trip_search_fails_on_a_stuck_comparator():
         measure.trip_search(lambda offset: int(offset < 0), -4e-3, 4e-3, 0.05e-3)
 
 
-def secant_comparator(trip, zeros, gains=(1.5, 40.0)):
-    """A comparator whose figures fall through zero at the given points, steeper each."""
+def timed_comparator(turn, delay, deadline=12.5e-9, tau=1.7e-9, gain=1.5, tau_seen=None, bend=0.0):
+    """A regenerative comparator whose growth falls through zero at turn and whose
+    decision towards 1 comes at delay - tau ln((offset - turn)/1 mV), read at the deadline.
+
+    tau_seen is the time constant that the runs report (tau unless given), and bend adds
+    a share of the overdrive to the decision time, which the lateness model lacks.
+    """
     calls = []
+    tau_seen = tau_seen or tau
 
     def decide(offset):
         calls.append(offset)
-        return int(offset > trip), [gain * (zero - offset) for gain, zero in zip(gains, zeros)]
+        growth = gain * (turn - offset)
+        if offset <= turn:
+            return 0, growth, math.nan
+        time = delay - tau * math.log((offset - turn) / 1e-3) + bend * (offset - turn) / 1e-3 * tau
+        return int(time <= deadline), growth, math.exp((deadline - time) / tau_seen) - 1
 
     return decide, calls
 
 
-@pytest.mark.parametrize("trip", [-6.1e-3, -0.4e-3, 0.83e-3, 4.7e-3])
-def test_trip_secant_takes_a_confirmed_estimate(trip):
-    decide, calls = secant_comparator(trip, (trip, trip))
-    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(trip, abs=0.025e-3)
-    assert len(calls) == 4
+def trip_of(turn, delay, deadline=12.5e-9, tau=1.7e-9):
+    """Where the model's decision time meets the deadline, or turn when it is never late."""
+    return turn + 1e-3 * math.exp((delay - deadline) / tau) if delay > deadline - 20 * tau else turn
 
 
-@pytest.mark.parametrize("bias", [0.3e-3, -0.3e-3])
-def test_trip_secant_moves_to_the_late_figure(bias):
-    # the early figure crosses zero beside the trip point, the late one on it
-    decide, calls = secant_comparator(1.2e-3, (1.2e-3 + bias, 1.2e-3))
-    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(1.2e-3, abs=0.025e-3)
-    # a side that an earlier answer settles is not run again
-    assert len(calls) <= 5
+@pytest.mark.parametrize("turn", [-6.1e-3, -0.4e-3, 0.83e-3, 4.7e-3])
+def test_trip_timed_of_a_fast_comparator_takes_four_runs(turn):
+    decide, calls = timed_comparator(turn, delay=6e-9)
+    found = measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3)
+    assert found == pytest.approx(turn, abs=0.05e-3)
+    assert len(calls) <= 4
 
 
-@pytest.mark.parametrize("bias", [0.4e-3, -0.4e-3])
-def test_trip_secant_bisects_when_the_figures_lie(bias):
-    decide, calls = secant_comparator(-2.0e-3, (-2.0e-3 + bias, -2.0e-3 + bias))
-    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(-2.0e-3, abs=0.025e-3)
-    # the second secant repeats the first estimate, so the search bisects at once
-    assert len(set(calls)) == len(calls)
-    assert len(calls) <= 12
+@pytest.mark.parametrize("turn, delay", [(-0.2e-3, 13.5e-9), (1.8e-3, 14.5e-9), (0.3e-3, 15.5e-9)])
+def test_trip_timed_follows_late_decisions(turn, delay):
+    # the deadline, not the turn of the regeneration, sets the trip point
+    decide, calls = timed_comparator(turn, delay)
+    trip = trip_of(turn, delay)
+    assert trip - turn > 0.5e-3
+    assert measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(trip, abs=0.05e-3)
+    assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("tau_seen, bend", [(1.2e-9, 0.0), (2.4e-9, 0.0), (1.7e-9, 0.05), (1.7e-9, -0.05)])
+def test_trip_timed_survives_a_rough_lateness(tau_seen, bend):
+    decide, calls = timed_comparator(0.5e-3, 14e-9, tau_seen=tau_seen, bend=bend)
+    trip = measure.trip_search(lambda offset: decide(offset)[0], -4e-3, 8e-3, 1e-6)
+    calls.clear()
+    assert measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(trip, abs=0.05e-3)
+    assert len(calls) <= 10
+
+
+def test_trip_timed_bisects_when_the_growth_lies():
+    # the growth turns 0.6 mV above the trip point and no run gives its time
+    decide = lambda offset: (int(offset > -2.0e-3), 1.5 * (-1.4e-3 - offset), math.nan)
+    assert measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(-2.0e-3, abs=0.05e-3)
+
+
+def test_trip_timed_bisects_without_figures():
+    decide = lambda offset: (int(offset > 0.61e-3), math.nan, math.nan)
+    assert measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(0.61e-3, abs=0.05e-3)
 
 
 @pytest.mark.parametrize("centre", [0.0, 2.3e-3])
-def test_trip_secant_from_a_known_slope_saves_a_run(centre):
-    decide, calls = secant_comparator(1.4e-3, (1.4e-3, 1.4e-3))
-    assert measure.trip_secant(decide, centre, 1e-3, 0.05e-3, 10e-3, slope=-1.5) == pytest.approx(1.4e-3, abs=0.025e-3)
+def test_trip_timed_from_a_known_slope_saves_a_run(centre):
+    decide, calls = timed_comparator(1.4e-3, delay=6e-9)
+    assert measure.trip_timed(decide, centre, 1e-3, 0.05e-3, 10e-3, slope=-1.5) == pytest.approx(1.4e-3, abs=0.05e-3)
     assert len(calls) == 3
 
 
-def test_trip_secant_survives_a_wrong_slope():
-    # a slope twice too steep puts the first estimate halfway, which the next secant mends
-    decide, calls = secant_comparator(-3.0e-3, (-3.0e-3, -3.0e-3))
-    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3, slope=-3.0) == pytest.approx(-3.0e-3, abs=0.025e-3)
-    assert len(calls) == 4
+def test_trip_timed_survives_a_wrong_slope():
+    decide, calls = timed_comparator(-3.0e-3, delay=6e-9)
+    assert measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3, slope=-3.0) == pytest.approx(-3.0e-3, abs=0.05e-3)
 
 
-def test_trip_secant_bisects_without_a_figure():
-    decide = lambda offset: (int(offset > 0.61e-3), [math.nan, math.nan])
-    assert measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(0.61e-3, abs=0.025e-3)
+def test_trip_timed_takes_the_growth_between_the_bounding_runs():
+    # a slope half the true one puts the first estimate 0.6 mV low; the growth of the
+    # runs on both sides of the trip point then finds it without bisection
+    decide, calls = timed_comparator(-0.65e-3, delay=6e-9, gain=3.0)
+    assert measure.trip_timed(decide, -0.05e-3, 1e-3, 0.05e-3, 10e-3, slope=-1.5) == pytest.approx(-0.65e-3, abs=0.05e-3)
+    assert len(calls) <= 5
 
 
-def test_trip_secant_fails_on_a_stuck_comparator():
+def test_trip_timed_fails_on_a_stuck_comparator():
     for answer in (0, 1):
         with pytest.raises(measure.MeasureError):
-            measure.trip_secant(lambda offset: (answer, [1e-3 - offset]), 0.0, 1e-3, 0.05e-3, 10e-3)
+            measure.trip_timed(lambda offset: (answer, 1e-3 - offset, math.nan), 0.0, 1e-3, 0.05e-3, 10e-3)
 
 
-def test_trip_secant_fails_on_a_swapped_decision():
+def test_trip_timed_fails_on_a_swapped_decision():
     # dout that falls as the input rises has no trip point of the right sense
-    decide = lambda offset: (int(offset < 0.5e-3), [0.5e-3 - offset])
+    decide = lambda offset: (int(offset < 0.5e-3), 0.5e-3 - offset, math.nan)
     with pytest.raises(measure.MeasureError):
-        measure.trip_secant(decide, 0.0, 1e-3, 0.05e-3, 10e-3)
+        measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3)
 
 
-def test_trip_secant_refuses_a_span_beyond_the_window():
-    decide, _ = secant_comparator(0.0, (0.0, 0.0))
+def test_trip_timed_refuses_a_span_beyond_the_window():
+    decide, _ = timed_comparator(0.0, 6e-9)
     with pytest.raises(measure.MeasureError):
-        measure.trip_secant(decide, 0.0, 12e-3, 0.05e-3, 10e-3)
+        measure.trip_timed(decide, 0.0, 12e-3, 0.05e-3, 10e-3)
 
 
 # ----------------------------------------------------------------------------

@@ -425,3 +425,58 @@ unsettled slot 11, remains. Sample 3 at slow_cold gave +2.60 mV in the fast
 range against +1.09 mV for attempt 13. Sample 2 at typical gave no trip point because
 the transient after the operating point did not converge. Neither attempt was
 kept.
+
+9 Late decisions and the restorer
+---------------------------------
+
+The offset testbench reads ``dout`` at the end of slot 14, before ``valid``
+rises, and the latch starts at 0, so a decision towards 1 that has not reached
+the latch by then counts as 0 and moves the trip point up. On the extracted
+core (run ``offset_ext_tt0``, typical, sample 2) A - B regenerated towards 1
+from 1.1 mV on, while ``dout`` rose only from 1.7 mV on, and at 1.4 mV the
+restorer took 5.05 ns from -80 mV of A - B to ``sn`` (its inner nodes are
+traced in the note on restorer speed). At slow_cold, sample 2, the trip point
+lay 4 mV above the input at which the growth of A - B after the strobe turns.
+The extracted core regenerates more slowly than the schematic, which is why
+its residual offset was several times the schematic's and positive.
+
+Attempt 19 makes the restorer's detectors faster (detector PMOS at L = 0.13 um,
+a narrower 1:4 mirror), with no change to the core. Since runs that reach the
+restorer late now also give their timing, the testbench prints ``turn_fast_mv``,
+where the growth of A - B turns, beside the trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner, samples
+     - Trip point, fast, mV
+     - Turn of the growth, fast, mV
+     - Run
+   * - before (restorer of attempt 13)
+     - slow_cold, 1 and 2
+     - +1.54, +5.85
+     - -0.18, +1.83
+     - ``offset_ext_sc``
+   * - before
+     - typical, 1 and 2
+     - +0.24, +1.70
+     - +0.09, +1.14
+     - ``offset_ext_tt0``
+   * - 19
+     - slow_cold, 1 and 2
+     - -0.45, +2.19
+     - -0.16, +1.83
+     - ``offset_n_sc``
+   * - 19
+     - typical, 1 and 2
+     - -0.29, +0.95
+     - +0.08, +1.14
+     - ``offset_n_tt``
+
+Each run is one ``signoff sim`` of the offset testbench on the extracted core
+with the samples named. Sample 2 at slow_cold still trips 0.4 mV above its
+turn, and its turn itself is 0.37 times its raw offset of +4.89 mV, so the
+restorer removes the late part of the residual, not the share of the raw
+offset that sections 7 and 8 trace. The figures over 40 samples come from the
+whole CI run (README).

@@ -126,3 +126,13 @@ offset in every sample and about 0.12 times its size at slow_cold, so the
 doubled raw offset of the short pair moved samples 1 and 2 at slow_cold from
 -0.63 and -0.76 mV to between -1.43 and -2.37 mV. None of these attempts was
 kept.
+
+5 Late decisions and the restorer
+---------------------------------
+
+Attempt 19 of the fast-range record (faster restorer detectors) also applies
+here. In the low-power range the decision comes 40 to 70 ns after the strobe,
+well before the end of slot 14, so the trip point is where the regeneration
+turns: samples 1 and 2 at slow_cold gave -0.79 and +0.11 mV (run
+``offset_n_sc``, extracted core) against -0.81 and +0.15 mV before (run
+``offset_ext_sc``). The low-power record is not moved by the restorer.

@@ -145,3 +145,56 @@ other testbenches had ended: with the extracted core (58 transistors and about
 times as much. The specification sets the supply-step row on the schematic, so
 that testbench now swaps the extracted core of its netlist for the schematic one
 and runs its four range and code groups in four ngspice processes.
+
+The whole ``.ci/run`` on a clean clone of commit 92ae293, with the supply-step
+testbench on the schematic core in four processes, took 35 minutes and 249.5
+core-minutes.
+
+5 Operating point, late decisions and the order of runs
+-------------------------------------------------------
+
+Three changes followed, each measured with ``signoff sim`` of one testbench at
+one corner (``/usr/bin/time``, user plus system time, other simulations sharing
+the machine).
+
+- The operating point of each offset run took 2.3 of its 5.9 CPU-seconds:
+  Newton and both kinds of gmin stepping failed before source stepping found
+  it. The offset deck now skips gmin stepping (``gminsteps=0``), which gives the
+  same node voltages to 1e-10 V in 0.25 s (extracted core, typical). The
+  supply-step deck keeps gmin stepping: without it source stepping failed in
+  the low-power range at code 63, slow_cold.
+- Near the trip point in the fast range the restorer, not the regeneration, set
+  the decision time, so the figure of the old secant (the growth of A - B after
+  the strobe) turned up to 4 mV away from the trip point read at the deadline,
+  and most searches ended in bisection (9 to 13 fast runs a sample). A run now
+  goes on past the deadline until ``dout`` rises or the restorer resets the
+  latch, and gives the time at which ``dout`` rose and its regeneration time
+  constant. The search (``trip_timed`` in ``benches/measure.py``) takes its next
+  estimate from that timing, which regeneration makes linear in the input, and
+  the restorer is faster (note on restorer speed). In the low-power range a later
+  growth window turns within 0.01 mV of the trip point.
+- The testbenches are listed in ``signoff/haboc.toml`` from the longest run to
+  the shortest.
+
+.. table:: CPU time of one testbench at one corner, in minutes, after these changes
+
+   =============  ===========  ======================  =======  ===================
+   Testbench      Corner       Run                     Minutes  Runs
+   =============  ===========  ======================  =======  ===================
+   offset         typical      ``offset_i_tt``         0.62     5 to 6 fast, 4 low-power, a sample
+   offset         slow_cold    ``offset_n_sc``         0.90     6 fast, 4 low-power, a sample
+   supply_step    slow_cold    ``ss_n_sc``             21.6     96 runs, 4 processes
+   supply_step    typical      ``ss_n_tt``             17.2     4 processes
+   decide         typical      ``decide_tt``           12.3
+   channel        typical      ``channel_tt``          7.25
+   current        typical      ``current_tt``          4.66
+   rate20         typical      ``rate20_tt``           3.04
+   =============  ===========  ======================  =======  ===================
+
+Each offset figure is per mismatch sample, from runs of two samples; ``offset_i_tt``
+ran before the restorer's mirror was narrowed to its present size. The offset
+runs before these changes took 1.50 minutes a sample at slow_cold (run
+``offset_ext_sc``). A supply-step run of the schematic costs about 13
+CPU-seconds, three quarters of it in the string and its tree (a trial of one run with
+the string replaced by a source took 4.2 s against 18.2 s, both on a loaded
+machine), which the testbench keeps, since the step reaches the tap through it.

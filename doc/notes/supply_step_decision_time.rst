@@ -17,7 +17,11 @@ trip point arrives after the deadline, which reads as 0. In compare E and F
 float and follow the supply by 79 %, so A and B also fall by 1.4 times the
 step.
 
-Fix: not made. A larger VGS of M1 M2 lowers the tail node and cut the shift
-from 3.76 to 2.56 mV, but doubles the raw offset (see the note on the residual
-and the raw offset). A detector whose drive does not depend on the supply would
-remove the path.
+Fix: a larger VGS of M1 M2 lowers the tail node and cut the shift from 3.76
+to 2.56 mV, but doubles the raw offset (see the note on the residual and the
+raw offset), so it was not kept. The restorer's detectors were made faster
+instead (note on restorer speed), which shortens the part of the decision time
+that the step moves: the largest shift at slow_cold fell to 1.9987 mV (fast
+range, code 0, a step up at the strobe), and the steps down at code 63 to less
+than 0.5 mV (run ``ss_n_sc``, schematic). The detector's drive still depends
+on the supply less the low side of the pair.
