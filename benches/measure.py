@@ -235,29 +235,7 @@ def phase_margin(frequency, gain):
 # Trip search
 # ----------------------------------------------------------------------------
 
-def trip_search(decide, low, high, resolution, limit=40, checked=False):
-    """Bisect for the input at which decide(offset) turns from 0 to 1.
-
-    decide must return 0 at low and 1 at high; both ends are checked first, unless the
-    caller has already seen them, so a comparator stuck at one answer fails rather than
-    reporting an end of the range.
-    """
-    if not low < high or resolution <= 0:
-        raise MeasureError("the search range is empty or the resolution is not positive")
-    if not checked and (decide(low) != 0 or decide(high) != 1):
-        raise MeasureError(f"the decision does not change sign between {low:g} and {high:g}")
-    for _ in range(limit):
-        if high - low <= resolution:
-            return (low + high) / 2
-        middle = (low + high) / 2
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-    raise MeasureError(f"the trip search did not reach {resolution:g} in {limit} steps")
-
-
-def trip_timed(decide, centre, span, resolution, window, limit=4, slope=None):
+def trip_timed(decide, centre, span, resolution, window, limit=6, slope=None, steps=40):
     """Trip point of a decision read at a deadline, from the regeneration and its timing.
 
     decide(offset) returns (decision, growth, lateness). The decision is dout at the
@@ -275,9 +253,11 @@ def trip_timed(decide, centre, span, resolution, window, limit=4, slope=None):
     finite lateness nearest the trip point, or from one such run and v0, or is v0 itself,
     and is confirmed by decide half a resolution below and above it, where no earlier
     answer settles that side already. The result stands once a 0 and a 1 lie at most a
-    resolution apart, and is their midpoint. After limit estimates, or when an estimate
-    leaves centre +- window or repeats an earlier estimate, the search bisects between the nearest
-    known answers, checking the window's ends first where no answer bounds that side.
+    resolution apart, and is their midpoint. Where an estimate is missing, leaves centre
+    +- window or the known bounds, or repeats an earlier one, and after limit estimates,
+    the search takes one bisection step between the nearest known answers instead,
+    running the window's end first where no answer bounds that side, and then estimates
+    again from what that run gave. It fails after steps such rounds.
     """
     if resolution <= 0 or not 0 < span < window:
         raise MeasureError("the resolution, span or window is not positive, or the span exceeds the window")
@@ -333,31 +313,27 @@ def trip_timed(decide, centre, span, resolution, window, limit=4, slope=None):
         return start
 
     guesses = []
-    for _ in range(limit):
+    for _ in range(steps):
         if closed():
             return (zero + one) / 2
-        guess = estimate()
-        if guess is None or not math.isfinite(guess):
-            break
-        if not low < guess - resolution / 2 or not guess + resolution / 2 < high:
-            break
-        if any(abs(guess - earlier) < resolution / 2 for earlier in guesses):
-            break
-        guesses.append(guess)
-        for offset in (guess - resolution / 2, guess + resolution / 2):
-            if not (zero is not None and offset <= zero or one is not None and offset >= one):
-                run(offset)
-    if closed():
-        return (zero + one) / 2
-    if zero is None:
-        zero = low
-        if run(low) != 0:
-            raise MeasureError(f"the decision is 1 at the window's lower end {low:g}")
-    if one is None:
-        one = high
-        if run(high) != 1:
-            raise MeasureError(f"the decision is 0 at the window's upper end {high:g}")
-    return trip_search(run, zero, one, resolution, checked=True)
+        guess = estimate() if len(guesses) < limit else None
+        fresh = guess is not None and math.isfinite(guess) and low < guess - resolution / 2 \
+            and guess + resolution / 2 < high and not any(abs(guess - earlier) < resolution / 2 for earlier in guesses) \
+            and not (zero is not None and guess <= zero or one is not None and guess >= one)
+        if fresh:
+            guesses.append(guess)
+            for offset in (guess - resolution / 2, guess + resolution / 2):
+                if not (zero is not None and offset <= zero or one is not None and offset >= one):
+                    run(offset)
+        elif zero is None:
+            if run(low) != 0:
+                raise MeasureError(f"the decision is 1 at the window's lower end {low:g}")
+        elif one is None:
+            if run(high) != 1:
+                raise MeasureError(f"the decision is 0 at the window's upper end {high:g}")
+        else:
+            run((zero + one) / 2)
+    raise MeasureError(f"the trip search did not reach {resolution:g} in {steps} steps")
 
 
 # ----------------------------------------------------------------------------
@@ -455,23 +431,30 @@ class Ngspice:
         return self.value(name)
 
     def decide_timed(self, source, offset, step, strobe, deadline, stop, probes=(), vectors=None, threshold=0.5,
-                     supply="vddd", stops=None, levels=(0.02, 0.08)):
+                     supply="vddd", stops=None, levels=(0.02, 0.08), hold=None):
         """One decision read at the deadline, with the time at which dout rose and the
         regeneration time constant towards 1.
 
         The run starts at the operating point and halts once one of stops holds after the
-        strobe (as in decide), or at stop, which lies after the deadline so that a late
+        strobe, or after hold where that is later (as in decide), or at stop, which lies after the deadline so that a late
         decision towards 1 still gives its time. The decision is dout at the deadline, or at
-        the end of a run that halted before it. A - B falls from its value at the strobe as the core
+        the end of a run that halted before it; a run whose dout is already high at the
+        strobe fails. A - B falls from its value at the strobe as the core
         regenerates towards 1; the time constant comes from the times at which it has
         fallen by the two levels, in V. Probes are read as in decide. Returns the decision,
         the probes, the time of dout's rise and the time constant, the last two nan where
         the run does not show them.
         """
         decision, values = self.decide(source, offset, step, stop, probes, vectors, threshold, supply,
-                                       stops=stops, after=strobe)
+                                       stops=stops, after=max(strobe, hold or strobe))
         end = self.value("time[length(time)-1]")
         level = self.value(f"v({supply})[length(v({supply}))-1]") * threshold
+        # The deck sets the latch to 0 at the operating point, and the restorer cannot
+        # move it before the strobe. A pseudo-transient operating point can leave it set
+        # (offset testbench, slow_cold), and such a run has no decision of its own.
+        if self.measure("dout_strobe", f"find v(dout) at={strobe:.6g}") > level:
+            raise MeasureError(f"dout is high at the strobe, so the operating point left the latch set; "
+                               f"see {self.log.name}")
         if end > deadline:
             decision = int(self.measure("dout_deadline", f"find v(dout) at={deadline:.6g}") > level)
         rise = self.measure("dout_rise", f"when v(dout)={level:.6g} rise=1 td={strobe:.6g}")

@@ -113,9 +113,23 @@ def main():
                 return values["growth_b"] - values["growth_a"]
 
             def decide(offset):
-                decision, seen[offset], rise, tau = spice.decide_timed(
-                    "vos", offset, slot / 50, 4 * slot, DEADLINE_SLOTS * slot, (DEADLINE_SLOTS + EXTRA_SLOTS) * slot,
-                    probes, vectors, stops=stops)
+                arguments = ("vos", offset, slot / 50, 4 * slot, DEADLINE_SLOTS * slot,
+                             (DEADLINE_SLOTS + EXTRA_SLOTS) * slot, probes, vectors)
+                # a run goes on at least to the end of the growth window, so that every run gives it
+                hold = (4 + GROWTH[name][1]) * slot
+                try:
+                    decision, seen[offset], rise, tau = spice.decide_timed(*arguments, stops=stops, hold=hold)
+                except measure.MeasureError:
+                    # Without gmin stepping the operating point failed in one run of
+                    # 16 samples (schematic, slow_cold, low-power range), and in one
+                    # run of another (extracted, slow_cold) the pseudo-transient
+                    # operating point left the latch set. Such a run is repeated once
+                    # with gmin stepping; a second failure stops the bench.
+                    print(f"offset: the {name} run at {offset * 1e3:.4f} mV is repeated with gmin stepping; "
+                          f"see {spice.log.name}")
+                    spice.command("option gminsteps=1")
+                    decision, seen[offset], rise, tau = spice.decide_timed(*arguments, stops=stops, hold=hold)
+                    spice.command("option gminsteps=0")
                 lateness = math.exp((DEADLINE_SLOTS * slot - rise) / tau) - 1 if math.isfinite(rise - tau) else math.nan
                 return decision, growth(seen[offset]), lateness
 

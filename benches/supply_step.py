@@ -56,6 +56,11 @@ Lsup sup_l vsup 1n
 * The resistor damps the inductor's resonance with the few fF at its node, which
 * stopped the solver at fast_hot. It is 100 ohm against 2 ohm of the inductor at 300 MHz.
 Rdamp sup_l vsup 100
+* The node between the source's resistance and the inductor had no capacitance, and
+* the solver stopped there with a time step too small as the latch switched (fast_hot,
+* low-power range, code 63). 1 pF on 2 ohm is a 2 ps time constant, far below the
+* 1 ns edges, so the step that reaches the channel is the same.
+Csupl sup_l 0 1p
 Vrlo vrlo_src 0 {{vref_lo}}
 Rrlo vrlo_src vref_lo 10
 Vrhi vrhi_src 0 {{vref_hi}}
@@ -123,6 +128,8 @@ def group(deck, folder, vdd, name, slot, code):
     strobe = (START + 2) * slot
     probes = [(f"growth_{end}", "ab", strobe + when * slot) for end, when in zip("ab", GROWTH[name])]
     deadline = strobe + DEADLINE_SLOTS * slot
+    # a run goes on at least to the end of the growth window, so that every run gives it
+    hold = strobe + GROWTH[name][1] * slot
     lines, moves = [], []
     spice = measure.Ngspice(deck, folder / f"supply_step_{name}_code{code}.log")
     try:
@@ -140,7 +147,7 @@ def group(deck, folder, vdd, name, slot, code):
                 arguments = (slot / 50, strobe, deadline, deadline + EXTRA_SLOTS * slot, probes, {"ab": "v(a) - v(b)"})
                 try:
                     decision, seen, rise, tau = spice.decide_timed("vos", offset, *arguments, supply="vsup",
-                                                                   stops=stops)
+                                                                   stops=stops, hold=hold)
                 except measure.MeasureError:
                     # A run at slow_cold (fast range, code 0, step down at the strobe,
                     # 3.66 mV) stopped at its first time point without convergence. A
@@ -151,7 +158,7 @@ def group(deck, folder, vdd, name, slot, code):
                     lines.append(f"supply_step: the run at {offset * 1e3:.4f} mV did not converge, see "
                                  f"{spice.log.name}; repeated 1 uV higher")
                     decision, seen, rise, tau = spice.decide_timed("vos", offset + 1e-6, *arguments, supply="vsup",
-                                                                   stops=stops)
+                                                                   stops=stops, hold=hold)
                 figures[offset] = seen["growth_b"] - seen["growth_a"]
                 lateness = math.exp((deadline - rise) / tau) - 1 if math.isfinite(rise - tau) else math.nan
                 return decision, figures[offset], lateness

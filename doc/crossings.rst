@@ -59,3 +59,29 @@ pending list.
 At fast_hot_low the decide run, and at fast_hot_wcs the delay run, stopped
 with a time step too small at the analog supply node, so they gave no figure.
 These are listed as well.
+
+4 Runs with the faster restorer
+-------------------------------
+
+The decide and delay testbenches were run again at the four crossings on
+2026-12-26, on commit eb80883, whose restorer detectors are faster (note on
+restorer speed), with the extracted core and every other block as schematic
+(``signoff sim benches/crossings.toml decide delay``, all four crossings).
+
+==============================  ============  ============  =============  ============
+Figure                          slow_hot_low  fast_hot_low  slow_cold_bcs  fast_hot_wcs
+==============================  ============  ============  =============  ============
+delay_10mv, ns                  6.43          5.38          5.60           5.56
+decide_1mv, wrong decisions     0 of 32       0 of 32       0 of 32        0 of 32
+1 mV decisions judged           16, 1.099 to  16, 1.098 to  16, 1.082 to   16, 1.098 to
+                                1.102 mV      1.103 mV      1.113 mV       1.103 mV
+==============================  ============  ============  =============  ============
+
+Both failures of section 3 are gone. At slow_hot_low the two +1.1 mV decisions
+at code 63 are now correct: they had come too late for the latch, as the
+offset and supply-step records found for decisions near the trip point, and the
+faster detector brings them in time. The input pair at a 0.90 V common mode
+with 1.08 V at 105 C still misses the headroom inequalities of ``make tables``,
+which stay pending. The runs at fast_hot_low (decide) and fast_hot_wcs (delay)
+now finish; what had stopped them was not traced, and the restorer is the only
+block that changed.

@@ -172,9 +172,11 @@ its fix or its run is not in place yet.
      - One whole CI run took 60 minutes and about 450 core-minutes, which a
        2-core machine cannot finish within 120 minutes.
      - risks every landing
-     - Trip searches by a secant on the growth of A - B after the strobe,
-       confirmed on dout, with bisection behind it; runs stop once the decision
-       is made. .ci/run prints its wall and CPU time.
+     - Trip searches that take their estimates from the growth of A - B after
+       the strobe and from the time at which dout rises, confirmed on dout,
+       with bisection steps where an estimate fails; runs stop once the
+       decision is made; the offset runs skip gmin stepping at the operating
+       point. .ci/run prints its wall and CPU time (note "CI cost").
      - The CPU and wall time that .ci/run prints.
    * - L1
      - In the first extracted core the gate line of S1 coupled 2.4 fF to E and F
@@ -185,6 +187,11 @@ its fix or its run is not in place yet.
      - The storage nodes are routed next to a supply shield, away from every
        line that switches while they float (couplings below 0.2 fF). The common
        mode of E and F still steps by 10 mV when S1 opens, against 3.5 mV on the
-       schematic, and the extracted residual offset is still several times the
-       schematic's. Open.
+       schematic. Much of the remaining gap came from decisions near the trip
+       point that reached the latch after the end of slot 14 on the slower
+       extracted core; the restorer's detectors are faster now (note on
+       restorer speed). A share of a large raw offset still survives
+       auto-zero on the extracted core (samples of 12 to 16 mV
+       raw offset keep 3.5 to 4.5 mV; sample 4 of runs offset_m_tt and
+       offset_p_sc). Open.
      - offset and decide on the extracted core.

@@ -235,26 +235,13 @@ def comparator(trip, gain=1.5):
     return decide, calls
 
 
-@pytest.mark.parametrize("trip", [-2.37e-3, 0.0, 1.11e-3])
-def test_trip_search_finds_the_trip(trip):
-    decide, _ = comparator(trip)
-    found = measure.trip_search(lambda offset: decide(offset)[0], -4e-3, 4e-3, 0.05e-3)
-    assert found == pytest.approx(trip, abs=0.05e-3)
-
-
-def test_trip_search_fails_on_a_stuck_comparator():
-    with pytest.raises(measure.MeasureError):
-        measure.trip_search(lambda offset: 1, -4e-3, 4e-3, 0.05e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.trip_search(lambda offset: int(offset < 0), -4e-3, 4e-3, 0.05e-3)
-
-
-def timed_comparator(turn, delay, deadline=12.5e-9, tau=1.7e-9, gain=1.5, tau_seen=None, bend=0.0):
+def timed_comparator(turn, delay, deadline=12.5e-9, tau=1.7e-9, gain=1.5, tau_seen=None, bend=0.0, horizon=None):
     """A regenerative comparator whose growth falls through zero at turn and whose
     decision towards 1 comes at delay - tau ln((offset - turn)/1 mV), read at the deadline.
 
     tau_seen is the time constant that the runs report (tau unless given), and bend adds
-    a share of the overdrive to the decision time, which the lateness model lacks.
+    a share of the overdrive to the decision time, which the lateness model lacks. A
+    decision later than deadline + horizon gives no time, as a run that ends first.
     """
     calls = []
     tau_seen = tau_seen or tau
@@ -265,6 +252,8 @@ def timed_comparator(turn, delay, deadline=12.5e-9, tau=1.7e-9, gain=1.5, tau_se
         if offset <= turn:
             return 0, growth, math.nan
         time = delay - tau * math.log((offset - turn) / 1e-3) + bend * (offset - turn) / 1e-3 * tau
+        if horizon is not None and time > deadline + horizon:
+            return 0, growth, math.nan
         return int(time <= deadline), growth, math.exp((deadline - time) / tau_seen) - 1
 
     return decide, calls
@@ -296,7 +285,11 @@ def test_trip_timed_follows_late_decisions(turn, delay):
 @pytest.mark.parametrize("tau_seen, bend", [(1.2e-9, 0.0), (2.4e-9, 0.0), (1.7e-9, 0.05), (1.7e-9, -0.05)])
 def test_trip_timed_survives_a_rough_lateness(tau_seen, bend):
     decide, calls = timed_comparator(0.5e-3, 14e-9, tau_seen=tau_seen, bend=bend)
-    trip = measure.trip_search(lambda offset: decide(offset)[0], -4e-3, 8e-3, 1e-6)
+    low, high = -4e-3, 8e-3
+    while high - low > 1e-7:
+        middle = (low + high) / 2
+        low, high = (low, middle) if decide(middle)[0] else (middle, high)
+    trip = (low + high) / 2
     calls.clear()
     assert measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(trip, abs=0.05e-3)
     assert len(calls) <= 10
@@ -331,6 +324,15 @@ def test_trip_timed_takes_the_growth_between_the_bounding_runs():
     decide, calls = timed_comparator(-0.65e-3, delay=6e-9, gain=3.0)
     assert measure.trip_timed(decide, -0.05e-3, 1e-3, 0.05e-3, 10e-3, slope=-1.5) == pytest.approx(-0.65e-3, abs=0.05e-3)
     assert len(calls) <= 5
+
+
+def test_trip_timed_estimates_again_after_a_bisection_step():
+    # runs near the turn end before dout rises, so the first confirmations give no
+    # time; the window's end does, and the estimates take over again from there
+    decide, calls = timed_comparator(4.07e-3, 13.7e-9, horizon=4e-9)
+    trip = trip_of(4.07e-3, 13.7e-9)
+    assert measure.trip_timed(decide, 0.0, 1e-3, 0.05e-3, 10e-3) == pytest.approx(trip, abs=0.05e-3)
+    assert len(calls) <= 10
 
 
 def test_trip_timed_fails_on_a_stuck_comparator():

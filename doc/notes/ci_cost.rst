@@ -170,7 +170,8 @@ the machine).
   goes on past the deadline until ``dout`` rises or the restorer resets the
   latch, and gives the time at which ``dout`` rose and its regeneration time
   constant. The search (``trip_timed`` in ``benches/measure.py``) takes its next
-  estimate from that timing, which regeneration makes linear in the input, and
+  estimate from that timing, which regeneration makes linear in the input,
+  estimates again after each bisection step that a failed estimate leaves, and
   the restorer is faster (note on restorer speed). In the low-power range a later
   growth window turns within 0.01 mV of the trip point.
 - The testbenches are listed in ``signoff/haboc.toml`` from the longest run to
