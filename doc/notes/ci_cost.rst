@@ -176,6 +176,10 @@ the machine).
   growth window turns within 0.01 mV of the trip point.
 - The testbenches are listed in ``signoff/haboc.toml`` from the longest run to
   the shortest.
+- ``decide`` keeps every case in the fast range and, in the low-power range, the
+  string ends (codes 0 and 63), as the plan's testbench table sets; the
+  low-power case of 1 mV after 250 mV of the same sign at code 32 is no longer
+  run. The deck simulates 10.1 us in place of 14.1 us.
 
 .. table:: CPU time of one testbench at one corner, in minutes, after these changes
 
@@ -184,15 +188,22 @@ the machine).
    =============  ===========  ======================  =======  ===================
    offset         typical      ``offset_i_tt``         0.62     5 to 6 fast, 4 low-power, a sample
    offset         slow_cold    ``offset_n_sc``         0.90     6 fast, 4 low-power, a sample
+   offset         typical      ``offset_m_tt``         0.72     6 to 12 fast, 4 to 5 low-power, 4 samples
+   offset         slow_cold    ``offset_p_sc``         1.08     4 to 13 fast, 4 to 7 low-power, 4 samples
    supply_step    slow_cold    ``ss_n_sc``             21.6     96 runs, 4 processes
-   supply_step    typical      ``ss_n_tt``             17.2     4 processes
-   decide         typical      ``decide_tt``           12.3
+   supply_step    typical      ``ss_n_tt``             17.2     81 runs, 4 processes
+   supply_step    slow_cold    ``ss_f_sc``             24.3     97 runs, present deck
+   supply_step    typical      ``ss_f_tt``             20.7     87 runs, present deck
+   supply_step    fast_hot     ``ss_c_fh``             12.2     deck before runs went on to the end of the growth window
+   decide         typical      ``decide_tt``           12.3     14.1 us simulated
+   decide         typical      ``decide2_tt``          8.48     10.1 us simulated
    channel        typical      ``channel_tt``          7.25
    current        typical      ``current_tt``          4.66
    rate20         typical      ``rate20_tt``           3.04
    =============  ===========  ======================  =======  ===================
 
-Each offset figure is per mismatch sample, from runs of two samples; ``offset_i_tt``
+Each offset figure is per mismatch sample, from runs of two or four samples; sample 4,
+with 12 to 16 mV of raw offset, takes the most runs; ``offset_i_tt``
 ran before the restorer's mirror was narrowed to its present size. The offset
 runs before these changes took 1.50 minutes a sample at slow_cold (run
 ``offset_ext_sc``). A supply-step run of the schematic costs about 13
