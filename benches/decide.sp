@@ -35,7 +35,7 @@ Rin   vin_src vin 1k
 * ----------------------------------------------------------------------------
 
 Vkcode kcode_src 0 pwl(0 {0} 531.250n {0} 531.350n {63} 1331.250n {63} 1331.350n {32} 
-+ 2243.750n {32} 2243.850n {0} 6243.750n {0} 6243.850n {63})
++ 2243.750n {32} 2243.850n {0} 6243.750n {0} 6243.850n {63} 10243.750n {63} 10243.850n {32})
 Vdrive drive_src 0 pwl(0 {0.25} 131.250n {0.25} 131.350n {-0.25} 231.250n {-0.25} 231.350n {0.0011} 
 + 331.250n {0.0011} 331.350n {0.25} 431.250n {0.25} 431.350n {-0.0011} 
 + 531.250n {-0.0011} 531.350n {-0.25} 631.250n {-0.25} 631.350n {0.0011} 
@@ -49,7 +49,9 @@ Vdrive drive_src 0 pwl(0 {0.25} 131.250n {0.25} 131.350n {-0.25} 231.250n {-0.25
 + 2243.750n {-0.0011} 2243.850n {-0.25} 3243.750n {-0.25} 3243.850n {0.0011} 
 + 4243.750n {0.0011} 4243.850n {0.25} 5243.750n {0.25} 5243.850n {-0.0011} 
 + 6243.750n {-0.0011} 6243.850n {-0.25} 7243.750n {-0.25} 7243.850n {0.0011} 
-+ 8243.750n {0.0011} 8243.850n {0.25} 9243.750n {0.25} 9243.850n {-0.0011})
++ 8243.750n {0.0011} 8243.850n {0.25} 9243.750n {0.25} 9243.850n {-0.0011} 
++ 10243.750n {-0.0011} 10243.850n {0.25} 11243.750n {0.25} 11243.850n {0.0011} 
++ 12243.750n {0.0011} 12243.850n {-0.25} 13243.750n {-0.25} 13243.850n {-0.0011})
 Vvrlo vrlo_src 0 pwl(0 {vref_lo} 931.250n {vref_lo} 931.350n {vref_lo+0.00390625} 
 + 1331.250n {vref_lo+0.00390625} 1331.350n {vref_lo})
 Vvrhi vrhi_src 0 pwl(0 {vref_hi} 931.250n {vref_hi} 931.350n {vref_hi+0.00390625} 
@@ -58,15 +60,15 @@ Vrng rng_src 0 pwl(0 {vdd} 2043.750n {vdd} 2043.850n {0})
 Vc5 c5_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 2043.750n {vdd} 2043.850n {0} 
 + 5368.750n {0} 5368.850n {vdd})
 Vc4 c4_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
-+ 5368.750n {0} 5368.850n {vdd})
++ 5368.750n {0} 5368.850n {vdd} 9368.750n {vdd} 9368.850n {0})
 Vc3 c3_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
-+ 5368.750n {0} 5368.850n {vdd})
++ 5368.750n {0} 5368.850n {vdd} 9368.750n {vdd} 9368.850n {0})
 Vc2 c2_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
-+ 5368.750n {0} 5368.850n {vdd})
++ 5368.750n {0} 5368.850n {vdd} 9368.750n {vdd} 9368.850n {0})
 Vc1 c1_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
-+ 5368.750n {0} 5368.850n {vdd})
++ 5368.750n {0} 5368.850n {vdd} 9368.750n {vdd} 9368.850n {0})
 Vc0 c0_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
-+ 5368.750n {0} 5368.850n {vdd})
++ 5368.750n {0} 5368.850n {vdd} 9368.750n {vdd} 9368.850n {0})
 
 * input against the threshold at the reference pins
 Rslo  vref_lo seen_lo 1k
@@ -87,7 +89,7 @@ Cvalid valid 0 50f
 
 .control
 save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)
-tran 1n 10120.8n
+tran 1n 14120.8n
 let strobe = v(xdut.x)
 let tap = v(xdut.thr)
 set wr_singlescale

@@ -172,13 +172,13 @@ def pairs(fast, code, shift=0.0, overdrive=1.1e-3, same=False):
 
 
 def decide_cases():
-    """Every case in the fast range; the string ends in the low-power range, whose
-    decisions cost ten times the simulation time, as the plan's testbench table sets."""
+    """Every case in the fast range; the string ends and the same-sign middle case in the
+    low-power range, whose decisions cost ten times the simulation time."""
     lsb = 0.25 / LSB_STEPS
     cases = [Case(True, 0, 0.25)]
     cases += pairs(True, 0) + pairs(True, 63) + pairs(True, 63, shift=lsb)
     cases += pairs(True, 32) + pairs(True, 32, same=True)
-    cases += pairs(False, 0) + pairs(False, 63)
+    cases += pairs(False, 0) + pairs(False, 63) + pairs(False, 32, same=True)
     return cases
 
 

@@ -116,8 +116,8 @@ its fix or its run is not in place yet.
        and the 1 mV input came only from the helpful side.
      - risks decide_1mv
      - R_tap Ctap at most 10 ns over every code, string included.
-     - tap_settling; decide at code 32 in the fast range, with 1 mV after
-       250 mV of the same sign and of the opposite sign.
+     - tap_settling; decide at code 32 with 1 mV after 250 mV of the same sign
+       and of the opposite sign.
    * - S3
      - The supply step came only at the strobe, after the most sensitive time.
      - risks supply_step

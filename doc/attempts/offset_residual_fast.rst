@@ -480,3 +480,14 @@ turn, and its turn itself is 0.37 times its raw offset of +4.89 mV, so the
 restorer removes the late part of the residual, not the share of the raw
 offset that sections 7 and 8 trace. The figures over 40 samples come from the
 whole CI run (README).
+
+Over 40 samples each (whole CI run of commit 1bbf8d1, extracted core) attempt
+19 gives 5.65 mV at typical (mean +0.75 mV, sigma 1.63 mV) and 8.94 mV at
+slow_cold (mean +1.49 mV, sigma 2.48 mV), against 6.75 mV and 13.3 mV (36 of 40
+samples) in the run of commit 92ae293. Of the thirteen samples at typical that
+lie beyond 2 mV, twelve keep 0.24 to 0.56 of a raw offset of 4 to 12.5 mV (the
+thirteenth 0.87 of 2.4 mV). Of the twenty-two at slow_cold, seventeen keep 0.26
+to 0.76 of a raw offset of 4 to 15.7 mV, and five with raw offsets below 3 mV
+lie at +2.3 to +4.8 mV, all positive, the sign of a decision that comes late.
+The share of the raw offset that survives auto-zero now sets the row at both
+corners, and late decisions still add to it at slow_cold.

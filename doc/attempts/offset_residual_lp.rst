@@ -136,3 +136,9 @@ well before the end of slot 14, so the trip point is where the regeneration
 turns: samples 1 and 2 at slow_cold gave -0.79 and +0.11 mV (run
 ``offset_n_sc``, extracted core) against -0.81 and +0.15 mV before (run
 ``offset_ext_sc``). The low-power record is not moved by the restorer.
+
+Over 40 samples each (whole CI run of commit 1bbf8d1, extracted core) the
+low-power range gives 4.08 mV at typical (mean +0.15 mV, sigma 1.31 mV) and
+7.11 mV at slow_cold (mean +0.63 mV, sigma 2.16 mV). The run of commit 92ae293
+gave 4.08 mV and 5.20 mV, the latter over the 36 samples whose search ended
+inside its window; the four it left out are now measured.

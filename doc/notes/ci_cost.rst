@@ -176,10 +176,15 @@ the machine).
   growth window turns within 0.01 mV of the trip point.
 - The testbenches are listed in ``signoff/haboc.toml`` from the longest run to
   the shortest.
-- ``decide`` keeps every case in the fast range and, in the low-power range, the
-  string ends (codes 0 and 63), as the plan's testbench table sets; the
-  low-power case of 1 mV after 250 mV of the same sign at code 32 is no longer
-  run. The deck simulates 10.1 us in place of 14.1 us.
+
+A shorter ``decide``, without the low-power case of 1 mV after 250 mV of the
+same sign at code 32 (10.1 us simulated in place of 14.1 us, run
+``decide2_tt``), passed at typical, but in the whole CI run of commit 1bbf8d1 it
+stopped at fast_hot with a time step too small at the analog supply node,
+9.98 us into the run, during a low-power decision at code 63 that the full deck
+also makes at the same time and passed at every corner and crossing. That points to
+the solver's path through the shorter deck rather than to the circuit, and the
+full deck stays.
 
 .. table:: CPU time of one testbench at one corner, in minutes, after these changes
 
