@@ -215,3 +215,13 @@ runs before these changes took 1.50 minutes a sample at slow_cold (run
 CPU-seconds, three quarters of it in the string and its tree (a trial of one run with
 the string replaced by a source took 4.2 s against 18.2 s, both on a loaded
 machine), which the testbench keeps, since the step reaches the tap through it.
+
+6 Whole runs after these changes
+--------------------------------
+
+The whole ``.ci/run`` on a clean clone of commit 1bbf8d1 (with the shorter
+``decide``) took 23 minutes and 169.9 core-minutes, and failed on the decide
+run at fast_hot described above. The whole run on a clean clone of commit
+f3b35ef, with the full ``decide``, took 23 minutes of wall time and 173.5
+core-minutes, within the budget of 30 minutes and 200 core-minutes, and ended
+green with every configuration signed off or open on its pending rows.

@@ -28,7 +28,7 @@ offsets of both stages are stored at the output.
 ## 2 Results
 
 The figures below were printed by one whole run of `.ci/run` on a clean clone of
-commit 92ae293 on 2026-12-25 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
+commit f3b35ef on 2026-12-26 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
 OPEN, every failure on the pending list). In that run the core is simulated from
 its extracted layout and every other block from its schematic; the source column
 says which rows that touches. The corner is the one where the figure is worst;
@@ -38,15 +38,15 @@ says which rows that touches. The corner is the one where the figure is worst;
 |---|---|---|---|---|---|
 | `decide_1mv` | 0 wrong decisions | 0 of 32 at each corner; 16 decisions of 1.08 to 1.12 mV judged at each | all | extracted core | met |
 | `function_typical` | 0 wrong decisions | 0 of 28 | typical | extracted core | met |
-| `delay_10mv` | at most 15 ns | 9.60 ns (9.40 ns the other sign) | slow_cold | extracted core | met |
+| `delay_10mv` | at most 15 ns | 6.40 ns (6.28 ns the other sign) | slow_cold | extracted core | met |
 | `rate_20msps` (stretch) | 0 wrong decisions | 5 of 15 | typical | extracted core | missed, stretch row |
-| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | 6.75 mV typical (mean +1.48, sigma 1.76, 40 samples); at slow_cold 4 of 40 samples lay beyond the +10 mV search window, and the other 36 give 13.3 mV (mean +3.90, sigma 3.12) | slow_cold | extracted core | pending |
-| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | 4.08 mV typical (mean +0.15, sigma 1.31, 40 samples); 5.20 mV slow_cold over the 36 samples that ran (mean +0.14, sigma 1.69) | slow_cold | extracted core | pending |
-| `offset_raw` (printed only) | none | printed for every sample | | extracted core | printed |
-| `supply_step` | at most 2 mV | 3.70 mV (fast range, code 63); 0.82 mV typical, 0.37 mV fast_hot | slow_cold | schematic | pending |
-| `current_fast` | at most 140 uA | 121.7 uA | typical | schematic blocks, extracted core | met |
-| `current_lp` | at most 20 uA | 18.83 uA | typical | schematic blocks, extracted core | met |
-| `storage_loop_pm` | at least 45 deg | 104.8 deg (fast range); 112.1 deg typical | fast_hot | extracted core | met |
+| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | 8.94 mV (mean +1.49, sigma 2.48); 5.65 mV at typical (mean +0.75, sigma 1.63) | slow_cold | extracted core | pending |
+| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | 7.11 mV (mean +0.63, sigma 2.16); 4.08 mV at typical (mean +0.15, sigma 1.31) | slow_cold | extracted core | pending |
+| `offset_raw` (printed only) | none | 19.3 mV at slow_cold and 16.2 mV at typical (mean and 3 sigma of 40) | | extracted core | printed |
+| `supply_step` | at most 2 mV | 1.9977 mV (fast range, code 0, a step up at the strobe; 0.2 mV search resolution); 0.81 mV typical, 0.35 mV fast_hot | slow_cold | schematic | met |
+| `current_fast` | at most 140 uA | 123.9 uA | typical | schematic blocks, extracted core | met |
+| `current_lp` | at most 20 uA | 19.15 uA | typical | schematic blocks, extracted core | met |
+| `storage_loop_pm` | at least 45 deg | 104.8 deg (low-power range); 117.3 deg typical | fast_hot | extracted core | met |
 | `bias_start` | 0.95 to 1.05 | 0.9999 to 1.0001 | all | schematic | met |
 | `bias_start_current` | at least 0.1 uA | 0.320 uA | slow_cold | schematic | met |
 | `model_delay` | at most 20 % | none | | | pending: the model is not built |
@@ -63,17 +63,16 @@ says which rows that touches. The corner is the one where the figure is worst;
 | planted fault `startup_cut` | caught by `bias_start` | caught | | schematic | met |
 | planted fault `caps_swapped` | caught by the core's LVS | caught | | layout | met |
 
-In the run before it (commit 347f818) 12 of the 80 offset runs stopped at their
-operating point, where ngspice judged the testbench's early-stop condition
-against the previous run's values; such a run is now repeated without the
-condition (see the note "Early stop at the operating point").
-
-On the schematic the present core gives 2.00 mV (slow_cold) and 2.46 mV
-(typical) in the fast range and 2.63 mV (slow_cold) in the low-power range over
-8 samples, so most of the extracted residual comes from the drawn core. Its
-storage nodes E and F still step by about 10 mV in common mode when S1 opens,
-against 3.5 mV on the schematic. The attempts at the missed rows are recorded in
-`doc/attempts/`, and the crossing runs in the document "Corner crossings" under `doc/`.
+Since the run of commit 92ae293 the restorer's detectors are faster (note
+"Restorer speed and late decisions"). Decisions near the trip point had reached
+the latch after the end of slot 14 on the slower extracted core, which read as 0
+and moved the trip point up; this cut the decision time at 10 mV from 9.60 to
+6.40 ns at slow_cold, brought the largest supply-step shift from 3.70 to
+1.9977 mV, and made decide pass at every crossing. The residual offset still
+keeps a quarter to three quarters of a large raw offset in most samples beyond
+2 mV (record "Residual offset, fast range", section 9). The attempts at the
+missed rows are recorded in `doc/attempts/`, and the crossing runs in the
+document "Corner crossings" under `doc/`.
 
 The two plots below were drawn by `doc/plots/make_plots.py` from the files of the
 same run: every decision of the channel testbench at typical, and the residual
@@ -213,11 +212,9 @@ layout, runs both LVS and rule targets and `make test`, then `signoff run` on
 every configuration, prints `signoff/pending`, and ends with its wall time and
 the CPU time (user and system) of all its steps.
 
-The whole of `.ci/run` on a clean clone of commit 92ae293 took 35 minutes of wall
-time and 249.5 core-minutes of CPU on this 8-core machine on 2026-12-25 (its own
-last lines), against 40 minutes and 295.5 core-minutes on commit 347f818, whose
-supply-step testbench still ran on the extracted core. Both are over the budget of
-30 minutes and 200 core-minutes, and a 2-core machine would need about 125
-minutes, past CI's limit of 120. The 80 offset samples on the extracted core and
-the supply-step testbench take most of it; cutting them is open work and stands
-in the pending list.
+The whole of `.ci/run` on a clean clone of commit f3b35ef took 23 minutes of wall
+time and 173.5 core-minutes of CPU on this 8-core machine on 2026-12-26 (its own
+last lines), within the budget of 30 minutes and 200 core-minutes; the run of
+commit 92ae293 had taken 35 minutes and 249.5 core-minutes. A 2-core machine
+would need about 90 minutes at the same CPU time, within CI's limit of 120. The
+note "CI cost" under `doc/notes/` gives the cost of each testbench.
