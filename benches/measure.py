@@ -432,38 +432,47 @@ class Ngspice:
 
     def decide_timed(self, source, offset, step, strobe, deadline, stop, probes=(), vectors=None, threshold=0.5,
                      supply="vddd", stops=None, levels=(0.02, 0.08), hold=None):
-        """One decision read at the deadline, with the time at which dout rose and the
-        regeneration time constant towards 1.
+        """One decision read at the deadline, with its lateness.
 
         The run starts at the operating point and halts once one of stops holds after the
-        strobe, or after hold where that is later (as in decide), or at stop, which lies after the deadline so that a late
-        decision towards 1 still gives its time. The decision is dout at the deadline, or at
-        the end of a run that halted before it; a run whose dout is already high at the
-        strobe fails. A - B falls from its value at the strobe as the core
-        regenerates towards 1; the time constant comes from the times at which it has
-        fallen by the two levels, in V. Probes are read as in decide. Returns the decision,
-        the probes, the time of dout's rise and the time constant, the last two nan where
-        the run does not show them.
+        strobe, or after hold where that is later (as in decide), or at stop, which lies
+        after the deadline so that a late decision towards 1 still gives its time. The
+        decision is dout at the deadline, or at the end of a run that halted before it; a
+        run whose dout is already high at the strobe fails. Probes are read as in decide.
+
+        A - B falls from its value at the strobe as the core regenerates towards 1, and
+        the time constant tau comes from the times at which it has fallen by the two
+        levels, in V. The lateness is exp((deadline - t)/tau) - 1, with t the time at
+        which dout rose, and nan where the run shows no rise or no tau (trip_timed).
+        Returns the decision, the probes and the lateness.
         """
         decision, values = self.decide(source, offset, step, stop, probes, vectors, threshold, supply,
                                        stops=stops, after=max(strobe, hold or strobe))
         end = self.value("time[length(time)-1]")
         level = self.value(f"v({supply})[length(v({supply}))-1]") * threshold
+
+        def dout_at(name, when):
+            value = self.measure(name, f"find v(dout) at={when:.6g}")
+            if not math.isfinite(value):
+                raise MeasureError(f"ngspice gave no value of dout at {when:.6g} s; see {self.log.name}")
+            return value
+
         # The deck sets the latch to 0 at the operating point, and the restorer cannot
         # move it before the strobe. A pseudo-transient operating point can leave it set
         # (offset testbench, slow_cold), and such a run has no decision of its own.
-        if self.measure("dout_strobe", f"find v(dout) at={strobe:.6g}") > level:
+        if dout_at("dout_strobe", strobe) > level:
             raise MeasureError(f"dout is high at the strobe, so the operating point left the latch set; "
                                f"see {self.log.name}")
         if end > deadline:
-            decision = int(self.measure("dout_deadline", f"find v(dout) at={deadline:.6g}") > level)
+            decision = int(dout_at("dout_deadline", deadline) > level)
         rise = self.measure("dout_rise", f"when v(dout)={level:.6g} rise=1 td={strobe:.6g}")
         self.command("let dab = v(a) - v(b)")
         start = self.measure("dab_strobe", f"find dab at={strobe:.6g}")
         near, far = (self.measure(f"dab_fall{index}", f"when dab={start - drop:.6g} fall=1 td={strobe:.6g}")
                      for index, drop in enumerate(levels))
         tau = (far - near) / math.log(levels[1] / levels[0]) if far > near else math.nan
-        return decision, values, rise, tau
+        lateness = math.exp((deadline - rise) / tau) - 1 if math.isfinite(rise) and math.isfinite(tau) else math.nan
+        return decision, values, lateness
 
     def clear_stops(self):
         for line in self.command("status"):

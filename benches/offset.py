@@ -11,7 +11,6 @@ which a long auto-zero converges to, and stops as soon as the decision is made, 
 at the end of slot 14.
 """
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -118,7 +117,7 @@ def main():
                 # a run goes on at least to the end of the growth window, so that every run gives it
                 hold = (4 + GROWTH[name][1]) * slot
                 try:
-                    decision, seen[offset], rise, tau = spice.decide_timed(*arguments, stops=stops, hold=hold)
+                    decision, seen[offset], lateness = spice.decide_timed(*arguments, stops=stops, hold=hold)
                 except measure.MeasureError:
                     # Without gmin stepping the operating point failed in one run of
                     # 16 samples (schematic, slow_cold, low-power range), and in one
@@ -128,9 +127,8 @@ def main():
                     print(f"offset: the {name} run at {offset * 1e3:.4f} mV is repeated with gmin stepping; "
                           f"see {spice.log.name}")
                     spice.command("option gminsteps=1")
-                    decision, seen[offset], rise, tau = spice.decide_timed(*arguments, stops=stops, hold=hold)
+                    decision, seen[offset], lateness = spice.decide_timed(*arguments, stops=stops, hold=hold)
                     spice.command("option gminsteps=0")
-                lateness = math.exp((DEADLINE_SLOTS * slot - rise) / tau) - 1 if math.isfinite(rise - tau) else math.nan
                 return decision, growth(seen[offset]), lateness
 
             trip = measure.trip_timed(decide, 0.0, SPAN_MV * 1e-3, RESOLUTION_MV * 1e-3, SEARCH_MV * 1e-3)

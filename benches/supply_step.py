@@ -14,7 +14,6 @@ A shift is the difference of two trip points, and the largest is printed as shif
 """
 
 import concurrent.futures
-import math
 import os
 import re
 import sys
@@ -146,21 +145,20 @@ def group(deck, folder, vdd, name, slot, code):
             def decide(offset):
                 arguments = (slot / 50, strobe, deadline, deadline + EXTRA_SLOTS * slot, probes, {"ab": "v(a) - v(b)"})
                 try:
-                    decision, seen, rise, tau = spice.decide_timed("vos", offset, *arguments, supply="vsup",
-                                                                   stops=stops, hold=hold)
+                    decision, seen, lateness = spice.decide_timed("vos", offset, *arguments, supply="vsup",
+                                                                  stops=stops, hold=hold)
                 except measure.MeasureError:
                     # A run at slow_cold (fast range, code 0, step down at the strobe,
                     # 3.66 mV) stopped at its first time point without convergence. A
                     # failed run is repeated once 1 uV higher, and a second failure
-                    # stops the bench.
-                    # The note names the log that holds ngspice's message rather than
-                    # repeating it, since the repeated run gives the figure.
+                    # stops the bench. The note names the log that holds ngspice's
+                    # message rather than repeating it, since the repeated run gives
+                    # the figure.
                     lines.append(f"supply_step: the run at {offset * 1e3:.4f} mV did not converge, see "
                                  f"{spice.log.name}; repeated 1 uV higher")
-                    decision, seen, rise, tau = spice.decide_timed("vos", offset + 1e-6, *arguments, supply="vsup",
-                                                                   stops=stops, hold=hold)
+                    decision, seen, lateness = spice.decide_timed("vos", offset + 1e-6, *arguments, supply="vsup",
+                                                                  stops=stops, hold=hold)
                 figures[offset] = seen["growth_b"] - seen["growth_a"]
-                lateness = math.exp((deadline - rise) / tau) - 1 if math.isfinite(rise - tau) else math.nan
                 return decision, figures[offset], lateness
 
             figures = {}

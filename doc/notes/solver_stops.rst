@@ -1,0 +1,38 @@
+Solver stops in the trip searches
+=================================
+
+Four runs of the trip-search testbenches stopped or gave a false start while
+the searches were made cheaper. Each is listed with its cause and fix.
+
+1. Operating point without gmin stepping. The offset deck skips gmin stepping
+   (note "CI cost", section 5). In sample 4 of an 8-sample run at slow_cold on
+   the schematic (``signoff sim`` run ``offset_sch_sc``) source stepping and
+   then the pseudo-transient operating point failed in the low-power range.
+   Cause: source stepping alone does not converge for every sample. Fix: a run
+   that fails is repeated once with gmin stepping, and the testbench prints a
+   line that says so.
+
+2. Latch set at the strobe. In sample 4 at slow_cold (extracted core, run
+   ``offset_m_sc``) one fast-range run halted as soon as the stop conditions
+   were armed, with ``dout`` high and no rise of its own, and the search took
+   it for a decision of 1. Cause: the pseudo-transient operating point, which
+   ngspice takes after source stepping fails, left the SR latch set; the deck's
+   ``.ic`` sets it to 0 only through a converged operating point. Fix: a run
+   whose ``dout`` is high at the strobe fails and is repeated as in 1. The
+   whole CI run of commit f3b35ef repeated runs in 13 of the 40 samples at
+   slow_cold, and none at typical.
+
+3. Supply node of the supply-step deck. At fast_hot, low-power range, code 63,
+   a run stopped with a time step too small at the node between the source's
+   2 ohm and the 1 nH, as the latch switched (run ``ss_n_fh``, schematic), and
+   its repetition 1 uV higher stopped the same way. Cause: that node had no
+   capacitance. Fix: 1 pF on it, a 2 ps time constant with the 2 ohm, far below
+   the 1 ns edges of the step; the failing run then finished, and the largest
+   shift at slow_cold moved from 1.9987 to 1.9976 mV (runs ``ss_n_sc`` and
+   ``ss_c_sc``).
+
+4. A shorter ``decide`` deck. Without the low-power case at code 32 the deck
+   stopped at fast_hot with a time step too small at the analog supply node
+   (whole CI run of commit 1bbf8d1), during a decision that the full deck
+   makes at the same time and passes. Fix: the full deck stays (note "CI
+   cost", section 5).
