@@ -225,3 +225,6 @@ run at fast_hot described above. The whole run on a clean clone of commit
 f3b35ef, with the full ``decide``, took 23 minutes of wall time and 173.5
 core-minutes, within the budget of 30 minutes and 200 core-minutes, and ended
 green with every configuration signed off or open on its pending rows.
+The whole run on a clean clone of commit c0db241, which changed only how the
+searches compute their lateness and the notes, took 24 minutes and 177.8
+core-minutes and gave the same figures.

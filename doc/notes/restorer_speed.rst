@@ -47,7 +47,7 @@ strobe. The third row is the design.
 Effect, each from one run named in brackets:
 
 - delay at 10 mV, slow_cold, extracted core: 6.40 ns, against 9.60 ns before
-  (whole CI run of commit f3b35ef, and of commit 92ae293 before);
+  (whole CI runs of commits f3b35ef and c0db241, and of commit 92ae293 before);
 - supply current at typical (schematic blocks, extracted core): 123.87 uA in
   the fast range and 19.15 uA in the low-power range, against 121.7 and
   18.83 uA (the same two CI runs);

@@ -28,7 +28,7 @@ offsets of both stages are stored at the output.
 ## 2 Results
 
 The figures below were printed by one whole run of `.ci/run` on a clean clone of
-commit f3b35ef on 2026-12-26 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
+commit c0db241 on 2026-12-26 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
 OPEN, every failure on the pending list). In that run the core is simulated from
 its extracted layout and every other block from its schematic; the source column
 says which rows that touches. The corner is the one where the figure is worst;
@@ -212,8 +212,8 @@ layout, runs both LVS and rule targets and `make test`, then `signoff run` on
 every configuration, prints `signoff/pending`, and ends with its wall time and
 the CPU time (user and system) of all its steps.
 
-The whole of `.ci/run` on a clean clone of commit f3b35ef took 23 minutes of wall
-time and 173.5 core-minutes of CPU on this 8-core machine on 2026-12-26 (its own
+The whole of `.ci/run` on a clean clone of commit c0db241 took 24 minutes of wall
+time and 177.8 core-minutes of CPU on this 8-core machine on 2026-12-26 (its own
 last lines), within the budget of 30 minutes and 200 core-minutes; the run of
 commit 92ae293 had taken 35 minutes and 249.5 core-minutes. A 2-core machine
 would need about 90 minutes at the same CPU time, within CI's limit of 120. The
