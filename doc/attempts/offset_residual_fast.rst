@@ -491,3 +491,73 @@ to 0.76 of a raw offset of 4 to 15.7 mV, and five with raw offsets below 3 mV
 lie at +2.3 to +4.8 mV, all positive, the sign of a decision that comes late.
 The share of the raw offset that survives auto-zero now sets the row at both
 corners, and late decisions still add to it at slow_cold.
+
+10 The stored-offset share on the nominal core (attempt 20)
+------------------------------------------------------------
+
+The plot of the whole CI run (datasheet, section 5) shows the residual of each
+sample at about 0.3 times its raw offset at typical, in both ranges. To measure
+that share without mismatch, a copy of the schematic core was run with nominal
+devices and a voltage source of +10 mV or -10 mV in series with M2's gate,
+which plays a threshold mismatch of the input pair, and the trip point was
+searched with the offset testbench's own deck and search (hand-run, scratch
+folder outside the repository, 2026-12-26). The share beta is the change of the
+trip point over the 20 mV between the two runs. The source is a diagnostic only
+and is not part of the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Trip at +10 and -10 mV, mV
+     - beta
+     - With half-size dummies on E and F: trip, mV
+     - beta
+   * - typical, low-power
+     - +1.06, -1.01
+     - 0.10
+     - +0.16, -0.15
+     - 0.016
+   * - typical, fast
+     - +1.81, -2.08
+     - 0.19
+     - +0.53, -1.28
+     - 0.09
+   * - slow_cold, low-power
+     - +2.82, -2.77
+     - 0.28
+     - -0.52, +0.51
+     - -0.05
+   * - slow_cold, fast
+     - -0.61, -0.24
+     - -0.02
+     - -2.80, +1.45
+     - -0.21
+
+The trace of the low-power case at slow_cold (+10 mV, input at its trip point)
+shows the mechanism. Between the end of slot 11 and the strobe, E and F fall
+by 6.3 mV in common mode, most of it from EQ's channel charge at its opening,
+and A and B rise by 30.5 mV in common mode, which is K times that step, since
+M3 and M7 turn both steps in the same direction. The stored offset leaves A
+and B 22 mV apart, so the diode loads M5 and M6 carry unequal currents and
+convert that common-mode step into a differential one: A - B sits 4.0 mV above
+its slot-11 value at the trip point, and E - F has followed it by 0.94 mV
+through the gate-drain capacitance of M3 M4 and M7 M8. The error is therefore a
+product of the stored offset and of the common-mode step on E and F, which
+explains why the residual follows the raw offset in both ranges.
+
+Attempt 20 adds, as attempt 17 did, an NMOS of 4 um at L = 0.5 um gated by eqsb
+and a PMOS of 4 um at L = 0.13 um gated by eqs on each of E and F. It removes
+most of the low-power share at typical, but it overshoots at slow_cold, and in
+the fast range at slow_cold it leaves a share of -0.21: there the common mode
+of E and F ends 9.5 mV higher than at the end of slot 11 with the dummies and
+2.8 mV lower without them, so the dummies inject four times the net step that
+EQ leaves. A wider EQ PMOS (16 and 24 um, dummies at half its width), which
+settles slot 11 faster, moved the fast trip point at slow_cold and +10 mV
+further, from -2.80 to -3.21 mV (16 um) and -5.30 mV (24 um, whose share over
+both signs is -0.43; the 16 um run was stopped after its first sign). No single dummy size brings every corner and range below about
+0.13, against about 0.05 that the limit needs with raw offsets of 5 mV sigma,
+so attempt 20 was not built into the core or its layout. What the fast range
+at slow_cold leaves once the common-mode step is removed is not yet traced.
+A design that holds E and F's common mode through slot 12, rather than
+cancelling EQ's charge, is the next step.

@@ -142,3 +142,15 @@ low-power range gives 4.08 mV at typical (mean +0.15 mV, sigma 1.31 mV) and
 7.11 mV at slow_cold (mean +0.63 mV, sigma 2.16 mV). The run of commit 92ae293
 gave 4.08 mV and 5.20 mV, the latter over the 36 samples whose search ended
 inside its window; the four it left out are now measured.
+
+6 The stored-offset share (attempt 20)
+--------------------------------------
+
+Section 10 of the fast-range record measures the share of a planted input
+offset that survives auto-zero on the nominal schematic core: 0.10 at typical
+and 0.28 at slow_cold in the low-power range. It comes from EQ's common-mode
+step on E and F, which K carries onto A and B, and which the diode loads,
+unbalanced by the stored offset, turn into a differential error. Half-size
+dummies on E and F bring the low-power share to 0.016 at typical and -0.05 at
+slow_cold, but leave -0.21 in the fast range at slow_cold, so they were not
+built.
