@@ -49,6 +49,11 @@ test: rtl check-benches
 signoff: rtl
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
+# The sequencer through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py
+
 # ----------------------------------------------------------------------------
 # Core layout
 # ----------------------------------------------------------------------------
