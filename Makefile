@@ -100,3 +100,13 @@ CROSSING_BENCHES := startup ladder drivers loop delay decide
 
 crossings: rtl
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+
+# ----------------------------------------------------------------------------
+# Model records, outside CI
+# ----------------------------------------------------------------------------
+
+# Offset over mismatch, delay against overdrive and noise in both ranges on the
+# model, with the transistor runs beside them, in build/model_records
+.PHONY: model-records
+model-records:
+	$(PYTHON) model/records.py --out build/model_records
