@@ -11,6 +11,7 @@ from its layout and every other block is schematic.
 """
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -47,36 +48,68 @@ def channel(run, out):
     figure.savefig(out / "channel_typical.png")
 
 
-def offsets(run, out):
-    values = {"fast": [], "lp": []}
-    for log in sorted((run / "spec/offset").glob("typical_sample_*/command.log")):
+def read_offsets(run, corner):
+    """Raw and residual offsets of every sample of one corner, in mV, by sample number."""
+    found = {}
+    for log in (run / "spec/offset").glob(f"{corner}_sample_*/command.log"):
         text = log.read_text()
-        for name in values:
-            found = re.search(rf"^residual_{name}_mv = (\S+)$", text, re.M)
-            if found:
-                values[name].append(float(found[1]))
-    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    bins = np.arange(-6, 6.25, 0.25)
-    axis.hist(values["fast"], bins=bins, alpha=0.6, label=f"fast range, {len(values['fast'])} samples")
-    axis.hist(values["lp"], bins=bins, alpha=0.6, label=f"low-power range, {len(values['lp'])} samples")
-    for edge in (-2, 2):
-        axis.axvline(edge, color="red", linewidth=0.8)
-    axis.set_xlabel("residual offset (mV)")
-    axis.set_ylabel("samples")
-    axis.set_title("Offset testbench, extracted core, typical, mismatch samples", fontsize=9)
-    axis.legend(fontsize=7)
+        values = {}
+        for name in ("raw", "residual_fast", "residual_lp"):
+            match = re.search(rf"^{name}_mv = (\S+)$", text, re.M)
+            if match:
+                values[name] = float(match[1])
+        found[int(log.parent.name.rsplit("_", 1)[1])] = values
+    return [found[key] for key in sorted(found)]
+
+
+def offsets(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3), dpi=100, sharey=True)
+    for axis, corner in zip(axes, ("typical", "slow_cold")):
+        samples = read_offsets(run, corner)
+        for name, colour, label in (("residual_fast", "tab:blue", "fast range"),
+                                    ("residual_lp", "tab:orange", "low-power range")):
+            chosen = [one for one in samples if "raw" in one and name in one]
+            axis.scatter([one["raw"] for one in chosen], [one[name] for one in chosen], s=10,
+                         color=colour, label=f"{label}, {len(chosen)} samples")
+        for edge in (-2, 2):
+            axis.axhline(edge, color="red", linewidth=0.8)
+        axis.set_xlabel("offset before auto-zero (mV)")
+        axis.set_title(f"Offset testbench, extracted core, {corner}", fontsize=9)
+    axes[0].set_ylabel("residual offset (mV)")
+    axes[0].legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(out / "offset_typical.png")
+    figure.savefig(out / "offset.png")
+
+
+def delay(records, out):
+    found = json.loads(Path(records).read_text())["delay"]
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    for sign, colour, label in ((1, "tab:blue", "vin above the threshold"), (-1, "tab:orange", "vin below")):
+        curve = sorted((abs(float(key)), value) for key, value in found["model_ns"].items() if sign * float(key) > 0)
+        axis.plot([x for x, _ in curve], [y for _, y in curve], color=colour, label=f"model, {label}")
+        points = sorted((abs(float(key)), value) for key, value in found["transistor_ns"].items() if sign * float(key) > 0)
+        axis.scatter([x for x, _ in points], [y for _, y in points], color=colour, s=18, marker="o",
+                     label=f"transistors, {label}")
+    axis.set_xscale("log")
+    axis.set_ylim(0, 20)
+    axis.set_xlabel("overdrive (mV)")
+    axis.set_ylabel("strobe to dout (ns)")
+    axis.set_title(f"Model records, typical, fast range, extracted core (turn at {found['turn_mv']:+.2f} mV)", fontsize=9)
+    axis.legend(fontsize=6.5)
+    figure.tight_layout()
+    figure.savefig(out / "delay_typical.png")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", default=str(ROOT / "build/signoff/haboc"))
+    parser.add_argument("--records", default=str(ROOT / "build/model_records/records.json"))
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
     options = parser.parse_args()
     run, out = Path(options.run), Path(options.out)
     channel(run, out)
     offsets(run, out)
+    delay(options.records, out)
 
 
 if __name__ == "__main__":
