@@ -54,6 +54,11 @@ signoff: rtl
 flow:
 	$(PYTHON) flow/flow.py
 
+.PHONY: flow-plot
+flow-plot: flow
+	klayout -zz -rd gds=build/flow/results/ihp-sg13g2/haboc_seq/base/6_final.gds \
+		-rd png=doc/plots/sequencer_layout.png -rd size=640x640 -r doc/plots/draw_layout.py
+
 # ----------------------------------------------------------------------------
 # Core layout
 # ----------------------------------------------------------------------------

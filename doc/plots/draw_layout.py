@@ -1,9 +1,11 @@
 # ============================================================================
 # draw_layout.py
-# Picture of the haboc_core layout, for klayout -zz
+# Picture of a drawn or routed layout, for klayout -zz
 # ============================================================================
 
 # klayout -zz -rd gds=build/layout/haboc_core.gds -rd png=doc/plots/layout_core.png -r doc/plots/draw_layout.py
+# klayout -zz -rd gds=build/flow/results/ihp-sg13g2/haboc_seq/base/6_final.gds \
+#         -rd png=doc/plots/sequencer_layout.png -rd size=640x640 -r doc/plots/draw_layout.py
 
 import pya
 
@@ -20,7 +22,10 @@ LAYERS = [
     ("Metal5",    67, 0,  0x777777, 3),
     ("MIM",       36, 0,  0x333333, 7),
     ("TopMetal1", 126, 0, 0xaa6600, 13),
+    ("TopMetal2", 134, 0, 0x664400, 13),
 ]
+
+width, height = (int(value) for value in globals().get("size", "1200x700").split("x"))
 
 view = pya.LayoutView()
 view.load_layout(gds, False)
@@ -39,4 +44,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image_with_options(png, 1200, 700, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(png, width, height, 0, 0, 0, pya.DBox(), False)
