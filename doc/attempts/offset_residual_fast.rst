@@ -561,3 +561,24 @@ so attempt 20 was not built into the core or its layout. What the fast range
 at slow_cold leaves once the common-mode step is removed is not yet traced.
 A design that holds E and F's common mode through slot 12, rather than
 cancelling EQ's charge, is the next step.
+
+To first order, with the loads in weak inversion, the share is
+
+    beta = (gm34 + gm78) gm56 dE / (2 n UT (gm56 + G)^2),
+
+where dE is the common-mode step of E and F and G any conductance added on A
+and B beside the loads. With G = 0 it is K dE/(2 n UT), about 0.5 for K = 4.45
+and dE = 6.3 mV at slow_cold, against 0.28 measured, so the estimate gives the
+size but not the factor. The equation shows the three ways to shrink the share,
+each with its cost in this topology:
+
+- a smaller step dE: EQ's charge cancels only partly across corners (attempt 20);
+- a smaller common-mode gain onto A and B: M3 M4 already share a tail, but
+  M7 M8 take their sources from the supply, and a PMOS tail for them leaves M7
+  about 0.1 V less of VSG in auto-zero at slow_cold, which at its gm/ID of 18
+  needs a width many times the present 24 um;
+- a larger conductance G on A and B: a resistor that doubles gm56 would carry
+  about 67 uA at VSG5 of 0.5 V, against the 7.5 uA of M5, so only an active load
+  can add it, and that is a change of Gm1's topology.
+
+None of these has been built.

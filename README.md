@@ -63,24 +63,27 @@ says which rows that touches. The corner is the one where the figure is worst;
 | planted fault `startup_cut` | caught by `bias_start` | caught | | schematic | met |
 | planted fault `caps_swapped` | caught by the core's LVS | caught | | layout | met |
 
-Since the run of commit 92ae293 the restorer's detectors are faster (note
-"Restorer speed and late decisions"). Decisions near the trip point had reached
-the latch after the end of slot 14 on the slower extracted core, which read as 0
-and moved the trip point up; this cut the decision time at 10 mV from 9.60 to
-6.40 ns at slow_cold, brought the largest supply-step shift from 3.70 to
-1.9977 mV, and made decide pass at every crossing. The residual offset still
-keeps a quarter to three quarters of a large raw offset in most samples beyond
-2 mV (record "Residual offset, fast range", section 9). The attempts at the
-missed rows are recorded in `doc/attempts/`, and the crossing runs in the
-document "Corner crossings" under `doc/`.
+The residual offset keeps about 0.3 of each sample's offset before auto-zero,
+in both ranges. On the nominal core with a planted input offset, that share
+comes from EQ's common-mode step on E and F at its opening, which K carries onto
+A and B, and which the diode loads, unbalanced by the stored offset, turn into a
+differential error (record "Residual offset, fast range", section 10). The
+attempts at the missed rows are recorded in `doc/attempts/`, the crossing runs
+in the document "Corner crossings" under `doc/`, and the channel's figures at
+every corner in the datasheet "HABOC auto-zeroed comparator channel" under
+`doc/`.
 
-The two plots below were drawn by `doc/plots/make_plots.py` from the files of the
-same run: every decision of the channel testbench at typical, and the residual
-offsets of the mismatch samples at typical in both ranges.
+The plots below were drawn by `doc/plots/make_plots.py` from the files of the
+same run and of the model's records: every decision of the channel testbench at
+typical, the residual offset of each mismatch sample against its offset before
+auto-zero, and the decision time against overdrive from the model with the
+transistor decisions beside it.
 
 ![Channel decisions at typical](doc/plots/channel_typical.png)
 
-![Residual offset at typical](doc/plots/offset_typical.png)
+![Residual offset against the offset before auto-zero](doc/plots/offset.png)
+
+![Decision time against overdrive](doc/plots/delay_typical.png)
 
 ## 3 Reference, string and area
 
@@ -179,18 +182,22 @@ configuration simulates the extracted core in every testbench.
 | `cells/` | one subcircuit a file: `haboc_core` (with `haboc_gm1`, `haboc_gm2`, `haboc_follower`, `haboc_switch`), `haboc_bias`, `haboc_ladder`, `haboc_restorer`, `haboc_srlatch`, `haboc_drivers`, the top `haboc` and the sequencer's d_cosim view `haboc_seq.spice` |
 | `layout/` | the core's layout script, the LVS netlist writer for the kit's deck, and the rule script |
 | `rtl/` | the sequencer `haboc_seq.sv`, its d_cosim wrapper and the script that builds it with `ngspice vlnggen` |
-| `sizing/` | gm/ID tables from ngspice sweeps, and the core's headroom inequalities |
+| `verif/` | the sequencer's reference model of the slot table, its self-checking testbench and its reset test, for Icarus Verilog |
+| `flow/` | the script, configuration and constraints that take the sequencer through the stock OpenROAD flow |
+| `model/` | the channel's Python model |
+| `sizing/` | gm/ID tables from ngspice sweeps, the core's headroom inequalities, and the device area of each block |
 | `benches/` | ngspice testbenches, the measurement code and the trip searches; `gen_benches.py` writes the sequenced decks; `crossings.toml` holds the crossing corners |
 | `signoff/` | the channel's configuration `haboc.toml`, the drawn core's `core.toml`, the mended crossing cases in `crossing.toml`, the locked limits and the pending list |
 | `tests/` | tests of the measurement, sizing, layout-rule and LVS-netlist code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the crossing runs, the attempt records of the missed rows and a note on every design failure met |
+| `doc/` | the datasheet, the design review table, the crossing runs, the attempt records of the missed rows and a note on every design failure met |
 
 ## 8 Building and testing
 
 The project needs the machine's ngspice 45 (with `vlnggen` and d_cosim),
-Verilator, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit
-under `$PDK_ROOT`, gdstk from PyPI, and the sign-off command `signoff`, which
-judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+Verilator, Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`),
+OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the stock
+flow), the IHP SG13G2 kit under `$PDK_ROOT`, numpy, pytest and gdstk from PyPI,
+and the sign-off command `signoff`, which judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list
 `signoff/pending`.
 
@@ -205,6 +212,7 @@ off; `SIGNOFF OPEN` means that everything that failed is on the pending list
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs each block's shortest testbench at the four crossings, outside CI |
 | `make layout-plot` | redraws the layout picture |
+| `make flow` | takes the sequencer through the stock OpenROAD flow in `build/flow` and prints its violations and slack |
 
 `.ci/run` installs make, patch and coreutils from Debian and numpy, pytest and
 gdstk from PyPI into `build/venv`, builds the sequencer, the tables and the
