@@ -29,6 +29,8 @@ REGENERATION_V = 2e-3
 FIT_START = 3.0
 LINEAR_SPAN = (6e-3, 30e-3)
 PAIRS = 4
+KICK_A = 4e-6
+KICK_MIN_V = 5e-3
 PARAMETER_FILE = "model_parameters.json"
 
 
@@ -203,6 +205,13 @@ XREST a b rens sn rn vdda 0 haboc_restorer
 XLAT  sn rn dout vddd 0 haboc_srlatch
 Cdout dout 0 50f
 
+* Common-mode kick on E and F, 1 ns after slot 12 starts. Its current is zero except in
+* the kick run, so the other runs see the same circuit.
+Vkick      kick      0 0
+Vkickshape kickshape 0 pwl(0 0 {{3*slot+1n}} 0 {{3*slot+1.05n}} 1 {{3*slot+1.15n}} 1 {{3*slot+1.2n}} 0)
+Bkicke e 0 i=v(kick)*v(kickshape)
+Bkickf f 0 i=v(kick)*v(kickshape)
+
 .ic v(xlat.q)={latch} v(xlat.qb)={latchb}
 * source stepping finds the operating point, as in the offset testbench
 .options method=gear reltol=1e-4 noinit rshunt=1e12 gminsteps=0
@@ -300,6 +309,30 @@ def switch_charge(table, vdd, slot):
         "t_rise": (when["strobe_top"] - when["strobe_start"]) / 0.8,
         "held": {node: measure.value_at(time, measure.column(table, node), when["strobe_start"]) for node in HELD},
     }
+
+
+def stored_shift(zero, kicked, vdd, slot):
+    """Common-mode step of A and B from the end of slot 11 to the strobe at zero input,
+    and the share of A - B in the common-mode step that a kick on E and F adds.
+
+    The second run differs from the first only by the kick, so the share is the
+    difference of A - B over the difference of the common mode, both at the strobe.
+    """
+    def levels(table):
+        time = measure.column(table, "time")
+        strobe = edges(table, vdd, slot)["strobe_start"]
+        a, b = measure.column(table, "a"), measure.column(table, "b")
+        return {"common": measure.value_at(time, (a + b) / 2, strobe),
+                "stored": measure.value_at(time, (a + b) / 2, 3 * slot),
+                "ab": measure.value_at(time, a - b, strobe)}
+
+    plain, moved = levels(zero), levels(kicked)
+    step = moved["common"] - plain["common"]
+    if not abs(step) >= KICK_MIN_V:
+        raise BenchError(f"the kick moved the common mode of A and B by {step * 1e3:.3f} mV only")
+    return {"ab_common_step": plain["common"] - plain["stored"],
+            "common_conversion": (moved["ab"] - plain["ab"]) / step,
+            "kick_common_step": step}
 
 
 def decision_time(table, vdd, slot, sign):
@@ -401,6 +434,9 @@ def core_transients(folder, header, netlist, vdd):
     try:
         prepare(spice)
         runs["zero_fast"] = transient(spice, folder, "model_zero_fast", 0.0, FAST_SLOT, strobe + 0.5e-9)
+        spice.command(f"alter vkick dc={KICK_A:.6g}")
+        runs["kick_fast"] = transient(spice, folder, "model_kick_fast", 0.0, FAST_SLOT, strobe + 0.5e-9)
+        spice.command("alter vkick dc=0")
         # The pair should straddle the regeneration's turn with the turn near its centre,
         # so that both runs stay linear over the same span; the run towards 0 lasts as
         # long as the run towards 1. A sample with a large offset takes more pairs, each
@@ -746,6 +782,7 @@ def main():
     # block runs
     runs = core_transients(folder, header, netlist, vdd)
     charge = switch_charge(runs["zero_fast"], vdd, FAST_SLOT)
+    shift = stored_shift(runs["zero_fast"], runs["kick_fast"], vdd, FAST_SLOT)
     states = {"fast": charge, "lp": switch_charge(runs["zero_lp"], vdd, LP_SLOT)}
     slot = slot12(folder, header, netlist, vdd, devices, roles, units, states)
     storage = (slot["fast"]["capacitance"]["c1"] + slot["fast"]["capacitance"]["c2"]) / 2
@@ -764,6 +801,8 @@ def main():
         "cross_charge": charge["ef_cross_step"] * storage,
         "ef_changeover": charge["ef_changeover"],
         "tap_error": charge["tap_error"],
+        "ab_common_step": shift["ab_common_step"],
+        "common_conversion": shift["common_conversion"],
         "regeneration_turn": fit["turn"],
         "v_restorer": timing["v_restorer"],
         "t_restorer": timing["t_restorer"],
@@ -818,6 +857,9 @@ def main():
     figures["offset_model_mv"] = model.residual_offset(fitted) * 1e3
     for name, term in model.OFFSET_TERMS.items():
         figures[f"offset_{name}_mv"] = term(fitted) * 1e3
+    figures["ab_common_step_mv"] = fitted["ab_common_step"] * 1e3
+    figures["common_conversion"] = fitted["common_conversion"]
+    figures["kick_common_step_mv"] = shift["kick_common_step"] * 1e3
     figures["offset_turn_mv"] = fitted["regeneration_turn"] * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")

@@ -283,9 +283,9 @@ against overdrive from the regeneration time constant, the input noise as an
 estimate from ``.noise``, and the residual offset as a sum of terms named after
 their causes. Its parameters come from block runs of the ``model`` testbench at
 the same corner, with the core extracted, and the testbench compares the model
-with a transistor decision at 10 mV. The table below gives its figures (runs
-``model_typical``, ``model_slow_cold`` and ``model_fast_hot`` of ``make
-model-records``, nominal devices).
+with a transistor decision at 10 mV. The table below gives its figures with
+nominal devices, from the runs of the model's records ("HABOC model",
+section 3).
 
 =====================================================  ===========  ===========  ===========  =============
 Figure                                                 typical      slow_cold    fast_hot     Limit
@@ -309,9 +309,11 @@ swing that is already there.
 
 .. image:: plots/delay_typical.png
 
-The model's residual offset does not yet agree with the offset testbench (section 4.1 of
-"HABOC model" gives the comparison sample by sample), because it leaves out
-the shift of the stored state while E and F float (section 5).
+The model's residual offset includes the shift of the stored state while E and
+F float (section 5), measured in each sample with a small common-mode kick on E
+and F. Over 8 mismatch samples it has the sign of the offset testbench in every
+sample, and it lies within 0.73 mV of it at typical but up to 1.62 mV above it
+at slow_cold ("HABOC model", section 4.1).
 
 12 Limits not met
 -----------------
@@ -326,7 +328,7 @@ Item                               Best figure                      Record
 residual offset, fast range        5.65 mV typical, 8.94 slow_cold  "Residual offset, fast range", 20 attempts
 residual offset, low-power range   4.08 mV typical, 7.11 slow_cold  "Residual offset, low-power range"
 M1 M2 drain voltage at 0.90 V      -97 mV at ss, 1.03 V, 105 C      "Input-pair headroom at a 0.90 V common mode"
-model's residual offset            opposite sign in 12 of 16 seeds  "HABOC model", section 4.1
+model's residual offset            up to 1.62 mV high at slow_cold  "HABOC model", section 4.1
 input noise, fast range (stretch)  351 uV at slow_cold              "HABOC model", section 3
 20 MS/s (stretch)                  5 wrong of 15                    stretch row
 =================================  ===============================  =============================================

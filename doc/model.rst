@@ -50,11 +50,26 @@ positive input does, so it moves the trip point down.
    * - ``offset_late_decision``
      - a decision towards 1 that reaches ``dout`` after the end of slot 14
      - (V_restorer/A1) exp(-(t_deadline - t0 - t_restorer - t_latch)/tau)
+   * - ``offset_stored_shift``
+     - common-mode step of A and B while E and F float, made differential by the
+       loads that the stored offset leaves unequal
+     - ΔV_AB,cm c/A1
 
 The sign of the first three terms was checked on the core. At typical, a step of
 about 1.7 mV coupled into E after S9 S10 opened (0.5 fF from a 1.2 V edge at
 21 ns, a hand run of the testbench's transient deck) pulled A - B down to
 -10.6 mV at the strobe and turned the zero-input decision from 0 to 1.
+
+In the last term ΔV_AB,cm is the rise of the common mode of A and B from the
+end of slot 11 to the strobe, about 50 mV in the fast range at typical. It
+follows the fall of E and F in common mode at the start of slot 12, which the
+offset record traces to EQ's channel charge (record "Residual offset, fast
+range", section 10), and which M3 and M7 carry onto A and B with the same
+sign. The stored offset leaves A and B apart and M5 M6 at unequal currents, so
+A and B take the step unequally. c is the part of a common-mode step of A and B
+that appears on A - B in the sample's own state, counted positive when A rises
+further than B. A positive A - B acts as a negative input, so the term moves
+the trip point up.
 
 The decision time from the strobe (the 50 % point of the S9 S10 gate drive) to
 ``dout`` crossing vddd/2 is
@@ -93,7 +108,12 @@ latch. The testbench runs the blocks in the table below at its corner.
      - Parameters
    * - switch charge
      - transient deck at zero input, to the strobe, in both ranges
-     - d, dQ, Δ(E - F), tap error, t_hold, t_rise, E, F, P and Q at the strobe
+     - d, dQ, Δ(E - F), tap error, ΔV_AB,cm, t_hold, t_rise, E, F, P and Q at the
+       strobe
+   * - common-mode kick
+     - transient deck at zero input, to the strobe, fast range, with 0.6 fC drawn
+       from each of E and F 1 ns into slot 12
+     - c
    * - regeneration
      - transient deck at V_turn ± 2 mV until ``dout`` moves
      - tau (fit), C_A, t0, V_turn, t_restorer, t_latch
@@ -118,6 +138,19 @@ simulation, a fit or this check fails, and the model refuses a parameter file
 that is missing, is not JSON, or lacks a parameter or holds one that is not a
 finite number.
 
+The kick is a current of 4 uA for 150 ps out of E and out of F, made by two
+behavioural sources that carry no current in every other run. It lands after
+S9 S10 have opened, while E and F float, and moves the common mode of A and B by
+a further 11 to 14 mV (nominal devices, the three corners). c is the change of
+A - B at the strobe against the zero-input run divided by that change of the
+common mode. A kick that moves the common mode by less than 5 mV fails the
+testbench. The transconductances of the slot-12 run, (gm3 + gm7)/gm5 against
+(gm4 + gm8)/gm6, give a share 2.3 to 3.0 times as large in samples 1, 3, 4
+and 8 at both corners (slot-12 runs of the earlier records run in
+``build/model_records``), since they leave out the other conductance at A and
+B and the negative feedback through E - F, which follows A - B through the
+gate-drain capacitance of M3 M4 and M7 M8 while E and F float.
+
 The regeneration runs form a pair about V_turn. Half the difference of their
 growth of A - B is the part that the input makes and is fitted as an
 exponential from three times the preamplified overdrive to V_restorer, the span
@@ -141,12 +174,12 @@ the followers and S9 S10 lag the growth. C_A absorbs that lag.
 
 The table below gives the testbench's figures at the three corners (runs
 ``model_typical``, ``model_slow_cold`` and ``model_fast_hot`` of the records in
-section 4, and ``cpu_*`` for the CPU time, one ``signoff sim`` each, extracted
-core). The compared decisions start from the auto-zero operating point of slot
-9, so they do not carry the memory of a previous opposite decision, as the
-``delay`` testbench's whole channel does. At slow_cold the core deck gives
-6.46 ns at +10 mV where the whole channel gave 6.40 ns (CI run of commit
-c0db241).
+section 4, one ``signoff sim`` each, extracted core, with the CPU time that
+``/usr/bin/time`` gave for each). The compared decisions start from the
+auto-zero operating point of slot 9, so they do not carry the memory of a
+previous opposite decision, as the ``delay`` testbench's whole channel does. At
+slow_cold the core deck gives 6.46 ns at +10 mV where the whole channel gave
+6.40 ns (CI run of commit c0db241).
 
 .. list-table::
    :header-rows: 1
@@ -192,17 +225,25 @@ c0db241).
      - 298
      - 463
    * - residual offset of the nominal devices, model, mV
-     - -0.14
+     - +0.01
      - +0.16
-     - +0.06
+     - +0.17
+   * - of which ``offset_stored_shift``, mV
+     - +0.15
+     - +0.00
+     - +0.11
+   * - ΔV_AB,cm, mV, and c
+     - 50.3, 0.0046
+     - 44.0, 0.0001
+     - 53.0, 0.0029
    * - V_turn of the nominal devices, transistors, mV
      - +0.30
      - +0.33
      - +0.16
    * - CPU time, user and system, s
-     - 46.4
-     - 42.5
-     - 42.9
+     - 49.1
+     - 51.5
+     - 49.4
 
 K and the transconductance ratio are those of the slot-12 state at the strobe,
 not those of auto-zero that the ``operating_point`` testbench prints (5.01 and
@@ -216,17 +257,23 @@ current (note "Slot-12 state of the model").
 ``make model-records`` runs ``model/records.py``. It runs the testbench at the
 three corners, at 8 mismatch samples at typical and slow_cold beside the offset
 testbench on the same samples, and transistor delays at seven overdrives of each
-sign on the nominal typical run's files. The records below come from its run in
-``build/model_records``, re-read once with ``--reuse`` after the spread's draws
-were changed to the parameters' own units (section 4.1). It took 32 CPU-minutes
-on two cores.
+sign on the nominal typical run's files. With ``--reuse`` it reads the runs
+already in its folder again. The records below come from its ``--reuse`` path
+in ``build/model_records_shift``, in which the model testbench ran anew at the
+three corners and on the 16 mismatch samples after the stored-shift term was
+added. The offset testbench's runs on the same samples were taken from the
+earlier records run in ``build/model_records``, and the transistor delays of
+section 4.2 re-read from that run's files, since neither the offset testbench
+nor the transient deck's circuit has changed (the kick's sources carry no
+current there). The new model runs took 19 CPU-minutes on two cores, and the
+earlier run, transistors included, 32.
 
 4.1 Residual offset, fast range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The four error parameters (d, dQ, Δ(E - F) and the tap error) are drawn 1000
-times from the normal spread that the 8 samples fit, with a fixed seed, and the
-other parameters are those of the nominal run. The draws therefore leave out
+The six error parameters (d, dQ, Δ(E - F), the tap error, ΔV_AB,cm and c) are
+drawn 1000 times from the normal spread that the 8 samples fit, with a fixed
+seed, and the other parameters are those of the nominal run. The draws therefore leave out
 the spread of the late-decision term, which runs from 0.05 to 0.18 mV over the
 samples at typical and from 0.13 to 0.99 mV at slow_cold. The table below compares the
 model with the transistors. The CI figures are those of section 2 (Results) of
@@ -239,14 +286,17 @@ the HABOC overview, 40 samples of the offset testbench on the extracted core.
      - typical
      - slow_cold
    * - model, 1000 draws
-     - -0.42, 0.95, 3.28
-     - -0.12, 0.76, 2.39
+     - +0.43, 1.60, 5.22
+     - +0.73, 2.97, 9.63
    * - model, the 8 samples
+     - +0.41, 1.60, 5.20
+     - +0.93, 2.93, 9.71
+   * - model without ``offset_stored_shift``, the 8 samples (earlier run)
      - -0.39, 0.93, 3.19
      - +0.03, 0.83, 2.51
    * - V_turn of the testbench's regeneration runs, 8 samples
-     - +0.58, 1.33, 4.55
-     - +0.70, 1.58, 5.43
+     - +0.58, 1.33, 4.56
+     - +0.69, 1.56, 5.38
    * - offset testbench, the same 8 samples
      - +0.75, 1.67, 5.76
      - +1.29, 2.16, 7.75
@@ -254,12 +304,22 @@ the HABOC overview, 40 samples of the offset testbench on the extracted core.
      - +0.75, 1.63, 5.65
      - +1.49, 2.48, 8.94
 
-The model disagrees with the transistors. Its spread is about half the
-transistors', and sample by sample its figure has the opposite sign in 7 of 8
-samples at typical and 5 of 8 at slow_cold (table below, typical). The
-regeneration turn of the model testbench, a transistor figure, lies within
-0.3 mV of the offset testbench in 6 of the 8 samples at typical and within
-0.71 mV in all.
+With the stored-shift term the model has the sign of the offset testbench in
+every one of the 16 samples, where it had the opposite sign in 7 of 8 at
+typical and 5 of 8 at slow_cold before. At typical it lies within 0.73 mV of the
+offset testbench in every sample (0.42 mV rms), and its sigma is 1.60 mV
+against 1.67 mV. At slow_cold the term is too large. The model lies within
+1.62 mV of the offset testbench (0.82 mV rms) and its sigma is 2.93 mV against
+2.16 mV, with the largest errors in samples 8, 1 and 4 (1.62, 1.13 and
+1.01 mV), where the term is large. On the nominal core with a planted input
+offset, the fast range at slow_cold keeps a share of only about -0.02 of it,
+because a second share of the opposite sign, not yet traced, nearly cancels
+the common-mode one (record "Residual offset, fast range", section 10). The
+model has no term for that share, which may account for the excess. The regeneration turn of the model testbench, a transistor figure, lies
+within 0.3 mV of the offset testbench in 6 of the 8 samples at typical and
+within 0.71 mV in all.
+
+The table below gives the terms of each sample at typical, in mV.
 
 .. list-table::
    :header-rows: 1
@@ -270,6 +330,7 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - change-over
      - tap
      - late
+     - stored shift
      - model
      - V_turn
      - offset testbench
@@ -279,8 +340,9 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - +0.58
      - +0.07
      - +0.07
-     - +0.31
-     - -0.22
+     - -0.87
+     - -0.56
+     - -0.21
      - -0.29
    * - 2
      - -0.07
@@ -288,7 +350,8 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - +0.00
      - +0.08
      - +0.14
-     - -0.48
+     - +0.82
+     - +0.34
      - +0.68
      - +0.97
    * - 3
@@ -297,7 +360,8 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - -0.31
      - +0.07
      - +0.09
-     - -0.74
+     - +1.81
+     - +1.07
      - +0.94
      - +1.20
    * - 4
@@ -306,8 +370,9 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - -1.54
      - +0.08
      - +0.14
-     - -2.14
-     - +2.78
+     - +5.05
+     - +2.91
+     - +2.79
      - +3.49
    * - 5
      - -0.20
@@ -315,7 +380,8 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - +0.28
      - +0.07
      - +0.16
-     - +0.20
+     - -0.01
+     - +0.19
      - +0.73
      - +0.92
    * - 6
@@ -324,7 +390,8 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - +0.06
      - +0.07
      - +0.12
-     - -0.79
+     - +1.10
+     - +0.31
      - +0.07
      - +0.37
    * - 7
@@ -333,7 +400,8 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - -0.52
      - +0.07
      - +0.17
-     - -0.46
+     - +2.05
+     - +1.59
      - +1.43
      - +1.72
    * - 8
@@ -342,23 +410,69 @@ regeneration turn of the model testbench, a transistor figure, lies within
      - +1.64
      - +0.08
      - +0.05
-     - +0.99
+     - -3.54
+     - -2.56
      - -1.81
      - -2.34
 
-The model leaves out what moves the stored state without an error of its own on
-E - F. The E - F steps that it refers are largely the response of E and F to A
-and B, through the gate-drain capacitance of M3 and M7 and through C1 C2 from
-the followers, not independent errors. At EQ's opening A - B moved the same way
-as E - F (+1.0 mV against +0.2 mV, nominal devices, typical), and E - F had
-fallen back to zero by the time S9 S10 opened, which a positive loop with that
-error would not do. The largest share of the residual is the change of A - B
-itself while E and F float: the common-mode step of E and F when S1 opens
-moves the operating point of M5 to M8 (section 3), so the zero-input state that
-C1 C2 hold no longer matches, and the mismatch of the loads turns that into a
-share of the raw offset. The change-over term sees it only through E - F, which
-follows A - B by about 0.12 in slot 12 (AC run, typical), so with the opposite
-sign and less than half its size.
+The table below gives the same comparison at slow_cold, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - stored shift
+     - model
+     - V_turn
+     - offset testbench
+   * - 1
+     - -1.90
+     - -1.58
+     - -0.60
+     - -0.45
+   * - 2
+     - +1.43
+     - +2.20
+     - +1.24
+     - +2.19
+   * - 3
+     - +2.26
+     - +1.76
+     - +1.34
+     - +1.91
+   * - 4
+     - +7.08
+     - +5.54
+     - +3.09
+     - +4.53
+   * - 5
+     - +0.09
+     - +0.91
+     - +0.59
+     - +1.39
+   * - 6
+     - +1.38
+     - +0.88
+     - +0.55
+     - +1.29
+   * - 7
+     - +2.03
+     - +2.15
+     - +1.49
+     - +2.26
+   * - 8
+     - -5.15
+     - -4.43
+     - -2.20
+     - -2.81
+
+The E - F steps that the first three terms refer are partly the response of E
+and F to A and B, through the gate-drain capacitance of M3 and M7 and through
+C1 C2 from the followers, rather than independent errors. The change-over term
+sees the stored shift through E - F, which follows A - B by about 0.12 in slot
+12 (AC run, typical), with the opposite sign and less than half its size. The
+kick run measures c with that feedback in place, so the two terms are not a
+double count of one error, but their split is not exact.
 
 The late-decision term follows the transistors in six of the first seven
 samples. At slow_cold the offset

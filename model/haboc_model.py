@@ -17,7 +17,8 @@ RANGES = ("fast", "lp")
 # Every parameter is written by the model testbench from block runs at one corner.
 RANGE_KEYS = ("gm1", "gm2", "gm3", "gm4", "gm5", "gm6", "gm7", "gm8", "a", "a1", "noise_out")
 POSITIVE = ("temperature_k", "storage_c", "load_c", "v_restorer", "t_restorer", "t_latch", "deadline")
-SIGNED = ("t0", "regeneration_turn", "ef_eq_opening", "cross_charge", "ef_changeover", "tap_error")
+SIGNED = ("t0", "regeneration_turn", "ef_eq_opening", "cross_charge", "ef_changeover", "tap_error",
+          "ab_common_step", "common_conversion")
 
 
 class ModelError(Exception):
@@ -139,12 +140,19 @@ def offset_late_decision(parameters):
     return parameters["v_restorer"] / stage["a1"] * math.exp(-budget / regeneration_tau(parameters))
 
 
+def offset_stored_shift(parameters):
+    """Common-mode step of A and B while E and F float, made differential by the loads
+    that the stored offset leaves unequal, over A1."""
+    return parameters["ab_common_step"] * parameters["common_conversion"] / parameters["fast"]["a1"]
+
+
 OFFSET_TERMS = {
     "cross_charge": offset_cross_charge,
     "eq_opening": offset_eq_opening,
     "changeover": offset_changeover,
     "tap_charge": offset_tap_charge,
     "late_decision": offset_late_decision,
+    "stored_shift": offset_stored_shift,
 }
 
 

@@ -83,7 +83,7 @@ def sample_folders(folder, corner):
 # Mismatch moves these parameters by their own size, and the transconductances and
 # gains by a few percent, which stay at the nominal run's values. So do the times of the
 # late-decision term, whose spread the draws therefore leave out.
-DRAWN = ("ef_eq_opening", "cross_charge", "ef_changeover", "tap_error")
+DRAWN = ("ef_eq_opening", "cross_charge", "ef_changeover", "tap_error", "ab_common_step", "common_conversion")
 
 
 def spread(nominal, samples, draws, seed):

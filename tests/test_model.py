@@ -54,6 +54,8 @@ def test_garbled_file_fails():
     ("storage_c", -5e-13, "positive"),
     ("t0", "0.5n", "not a finite number"),
     ("tap_error", float("nan"), "not a finite number"),
+    ("common_conversion", None, "missing"),
+    ("ab_common_step", "50m", "not a finite number"),
 ])
 def test_unusable_parameter_fails(tmp_path, name, value, message):
     parameters = json.loads((CASES / "model_parameters.json").read_text())
@@ -99,7 +101,17 @@ def test_offset_terms(known):
     assert model.offset_changeover(known) == pytest.approx(0.1e-3)
     assert model.offset_tap_charge(known) == pytest.approx(0.03e-3)
     assert model.offset_late_decision(known) == pytest.approx(0.04 * math.exp(-5))
-    assert model.residual_offset(known) == pytest.approx(-0.37e-3 + 0.04 * math.exp(-5))
+    assert model.offset_stored_shift(known) == pytest.approx(0.5e-3)
+    assert model.residual_offset(known) == pytest.approx(0.13e-3 + 0.04 * math.exp(-5))
+
+
+def test_stored_shift_follows_the_loads(known):
+    # A's load the stronger: A rises less than B with the common mode, as a positive
+    # input would move it, so the trip point moves down
+    known["common_conversion"] = -0.02
+    assert model.offset_stored_shift(known) == pytest.approx(-0.5e-3)
+    known["fast"]["a1"] = 4.0
+    assert model.offset_stored_shift(known) == pytest.approx(-0.25e-3)
 
 
 def test_delay(known):
@@ -273,6 +285,32 @@ def test_switch_charge():
     assert found["t_rise"] == pytest.approx(0.1e-9)
 
 
+def stored_runs(ab_kick, common_kick=10e-3):
+    """A zero-input run whose A and B rise by 50 mV in common mode in slot 12, and a kicked
+    run that adds common_kick to that step and ab_kick to A - B."""
+    runs = []
+    for extra_common, extra_ab in ((0.0, 0.0), (common_kick, ab_kick)):
+        table = phases()
+        common = 0.76 + ramp([(0, 0), (18.75, 0), (19.5, 0.05), (19.75, 0.05), (20.5, 0.05 + extra_common)])
+        ab = 0.02 + ramp([(0, 0), (19.75, 0), (20.5, extra_ab)])
+        table["a"], table["b"] = common + ab / 2, common - ab / 2
+        runs.append(table)
+    return runs
+
+
+@pytest.mark.parametrize("ab_kick", [1e-3, -1e-3])
+def test_stored_shift(ab_kick):
+    found = bench.stored_shift(*stored_runs(ab_kick), VDD, SLOT)
+    assert found["ab_common_step"] == pytest.approx(0.05)
+    assert found["common_conversion"] == pytest.approx(ab_kick / 10e-3)
+    assert found["kick_common_step"] == pytest.approx(10e-3)
+
+
+def test_stored_shift_without_kick_fails():
+    with pytest.raises(bench.BenchError, match="kick"):
+        bench.stored_shift(*stored_runs(1e-3, 1e-3), VDD, SLOT)
+
+
 def test_decision_time_needs_the_right_edge():
     table = phases()
     table["dout"] = ramp([(0, 0), (29.0, 0), (29.1, VDD)])
@@ -364,7 +402,9 @@ def test_spread_follows_the_samples(known):
         samples.append(one)
     offsets = records.spread(known, [dict(one, ef_changeover=one["ef_changeover"] + 1e-7 * (i % 2),
                                           cross_charge=one["cross_charge"] * (1 + 0.01 * (i % 3)),
-                                          tap_error=one["tap_error"] + 1e-7 * (i % 4))
+                                          tap_error=one["tap_error"] + 1e-7 * (i % 4),
+                                          ab_common_step=one["ab_common_step"] + 1e-5 * (i % 2),
+                                          common_conversion=one["common_conversion"] + 1e-6 * (i % 3))
                                      for i, one in enumerate(samples)], 4000, 1)
     # the EQ-opening term refers d with a factor of -1, so its spread dominates
     sigma = np.std([one["ef_eq_opening"] for one in samples], ddof=1)
