@@ -3,7 +3,8 @@
 # operating_point.py
 # Gm2 to Gm1 ratio and K in auto-zero
 # ============================================================================
-"""Print (gm34 + gm78)/gm12 and K = (gm34 + gm78)/gm56 in both ranges."""
+"""Print (gm34 + gm78)/gm12 and K = (gm34 + gm78)/gm56 in both ranges, and the fast
+range's unit current."""
 
 import os
 import re
@@ -12,6 +13,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+import headroom  # noqa: E402
 
 # Extracted netlists renumber their devices, so the core is always read from its
 # schematic and these figures are schematic figures.
@@ -22,6 +25,10 @@ DEVICES = {
     "gm3": "xg2.xm3", "gm4": "xg2.xm4", "gm7": "xg2.xm7", "gm8": "xg2.xm8",
 }
 RANGES = ("fast", "lp")
+
+# Gm1's tail repeats the bias bank's unit device, so its current over its count of
+# units is the unit current that the headroom inequalities assume.
+TAIL = ("haboc_gm1", "XMT1", "xg1.xmt1")
 
 DECK = """HABOC core operating point in auto-zero
 .include "{header}"
@@ -66,6 +73,8 @@ def control_lines():
             model = "sg13_lv_nmos" if device == "n" else "sg13_lv_pmos"
             lines.append(f"let {label}_{name} = @n.xcore.{path}.n{model}[gm]")
             lines.append(f"print {label}_{name}")
+        lines.append(f"let tail_{name} = @n.xcore.{TAIL[2]}.nsg13_lv_nmos[ids]")
+        lines.append(f"print tail_{name}")
     return "\n".join(lines)
 
 
@@ -75,7 +84,7 @@ def parse(log):
         if re.search(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|no convergence|singular matrix", line):
             raise OperatingPointError(f"ngspice: {line.strip()}")
     values = {}
-    for match in re.finditer(r"^\s*(gm\d_\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+    for match in re.finditer(r"^\s*((?:gm\d|tail)_\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
         try:
             values[match[1]] = float(match[2])
         except ValueError as error:
@@ -101,6 +110,25 @@ def ratios(values):
     return found
 
 
+def unit_current(values, units):
+    """The fast range's unit current in A, from Gm1's tail current."""
+    if "tail_fast" not in values:
+        raise OperatingPointError("no value for tail_fast")
+    if not values["tail_fast"] > 0:
+        raise OperatingPointError(f"tail_fast is {values['tail_fast']}, not a positive current")
+    return values["tail_fast"] / units
+
+
+def tail_units(folder=headroom.CELLS):
+    """How many bias-bank unit devices Gm1's tail repeats."""
+    unit_width, unit_length = headroom.device_size(*headroom.UNIT, folder=folder)
+    width, length = headroom.device_size(TAIL[0], TAIL[1], folder)
+    count = width / unit_width
+    if length != unit_length or abs(count - round(count)) > 1e-6:
+        raise OperatingPointError(f"{TAIL[0]} {TAIL[1]} is no whole number of bias units")
+    return round(count)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = folder / "operating_point.sp"
@@ -115,6 +143,7 @@ def main():
     values = parse(log)
     for name, value in ratios(values).items():
         print(f"{name} = {value:.4f}")
+    print(f"unit_fast_ua = {unit_current(values, tail_units()) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

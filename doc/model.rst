@@ -572,9 +572,14 @@ fast-range figure ran from 431 to 438 uV.
 
 The fault ``fast_bank_length`` draws the fast bank's mirror PMOS at L = 1 um,
 the unit diode's length, in place of the 2 um of the PMOS that it copies. It is
-caught by row ``current_fast``. On a patched copy of the tree, ``signoff sim``
-of the current testbench at typical gave 210.5 uA against the limit of 140 uA
-(123.9 uA unpatched, CI run of commit c0db241), and the model testbench at
+caught by row ``unit_current_fast``, which holds the fast range's unit current
+at typical to the span of 4.0 to 6.3 uA that the headroom inequalities assume:
+on a patched copy of the tree, ``signoff sim`` of the operating-point testbench
+at typical gave 9.13 uA against 5.26 uA unpatched. The slip also fails
+``current_fast``: the current testbench at typical gave 210.5 uA against the
+limit of 140 uA (123.9 uA unpatched, CI run of commit c0db241), but that
+testbench costs about 4.7 CPU-minutes against a few seconds, so the fault
+names the operating-point row. The model testbench at
 typical gave a model delay at +10 mV of 3.62 ns against 4.80 ns unpatched, with
 tau at 1.21 ns against 1.68 ns and a delay error of 2.6 %. The model follows
 the slip, so ``model_delay`` itself does not catch it.

@@ -286,3 +286,26 @@ def test_dead_device_fails():
 def test_simulator_error_fails():
     with pytest.raises(operating_point.OperatingPointError):
         operating_point.parse(op_log(GM, "Error: no convergence in operating point"))
+
+
+def test_unit_current_known_answer():
+    text = op_log(GM) + "tail_fast = 4.2000000000e-05\ntail_lp = 6.4000000000e-06\n"
+    values = operating_point.parse(text)
+    assert operating_point.unit_current(values, 8) == pytest.approx(5.25e-6)
+
+
+def test_unit_current_takes_the_fast_range():
+    text = op_log(GM) + "tail_lp = 4.2000000000e-05\ntail_fast = 6.4000000000e-06\n"
+    assert operating_point.unit_current(operating_point.parse(text), 8) == pytest.approx(0.8e-6)
+
+
+def test_tail_repeats_eight_units():
+    assert operating_point.tail_units() == 8
+
+
+def test_missing_or_dead_tail_fails():
+    with pytest.raises(operating_point.OperatingPointError):
+        operating_point.unit_current(operating_point.parse(op_log(GM)), 8)
+    text = op_log(GM) + "tail_fast = 0.0000000000e+00\n"
+    with pytest.raises(operating_point.OperatingPointError):
+        operating_point.unit_current(operating_point.parse(text), 8)
