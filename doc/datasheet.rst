@@ -41,7 +41,7 @@ the core was simulated from its drawn and extracted layout with every other
 block from its schematic, "schematic" that every block was simulated from its
 schematic, and "model" that the figure comes from the channel's Python model
 (section 11). Unless a table says otherwise, the figures come from one whole run
-of ``.ci/run`` on a clean clone of commit c0db241 on 2026-12-26, whose
+of ``.ci/run`` on a clean clone of commit 9727c01 on 2026-12-26, whose
 sign-off tables (``signoff run signoff/haboc.toml``) list every corner.
 
 2 Pins
@@ -284,18 +284,17 @@ estimate from ``.noise``, and the residual offset as a sum of terms named after
 their causes. Its parameters come from block runs of the ``model`` testbench at
 the same corner, with the core extracted, and the testbench compares the model
 with a transistor decision at 10 mV. The table below gives its figures with
-nominal devices, from the runs of the model's records ("HABOC model",
-section 3).
+nominal devices from the same CI run.
 
-=====================================================  ===========  ===========  ===========  =============
-Figure                                                 typical      slow_cold    fast_hot     Limit
-=====================================================  ===========  ===========  ===========  =============
-delay at +10 mV, model / transistors, ns               4.80 / 4.67  6.83 / 6.46  5.27 / 5.12
-delay error of the model, %                            2.64         5.67         2.86         20 at typical
-regeneration time constant tau, ns                     1.68         1.75         1.96
-input noise, fast range, estimate from .noise, uV rms  435          351          533          300 (stretch)
-input noise, low-power range, estimate, uV rms         375          298          463
-=====================================================  ===========  ===========  ===========  =============
+======================================================  ===========  ===========  ===========  =============
+Figure                                                  typical      slow_cold    fast_hot     Limit
+======================================================  ===========  ===========  ===========  =============
+delay at +10 mV, model / transistors, ns                4.80 / 4.67  6.83 / 6.46  5.27 / 5.12
+delay error of the model, %                             2.64         5.73         2.86         20 at typical
+regeneration time constant tau, ns                      1.68         1.74         1.96
+input noise, fast range, estimate from .noise, uV rms   435          351          533          300 (stretch)
+input noise, low-power range, estimate, uV rms          375          298          463
+======================================================  ===========  ===========  ===========  =============
 
 The noise is an estimate: ngspice has no periodic noise analysis and its
 devices are silent in transient, so the model integrates the ``.noise`` output
@@ -303,7 +302,8 @@ of the core in its slot-12 state over the band that the strobe timing sets and
 adds the kT/C noise of C1 C2 referred to the input. It misses the stretch row
 at every corner. The plot below gives the decision time against overdrive from
 the model, with the transistor decisions of the same deck (typical, fast range,
-``doc/plots/make_plots.py`` from the records of the same run). Above about
+``doc/plots/make_plots.py`` from the model's records, "HABOC model",
+section 4.2). Above about
 50 mV the model's floor is too high, because the restorer then fires on a
 swing that is already there.
 

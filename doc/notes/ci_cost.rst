@@ -228,3 +228,19 @@ green with every configuration signed off or open on its pending rows.
 The whole run on a clean clone of commit c0db241, which changed only how the
 searches compute their lateness and the notes, took 24 minutes and 177.8
 core-minutes and gave the same figures.
+
+7 Model, sequencer and flow
+---------------------------
+
+The model testbench runs at the three corners, about 0.8 CPU-minutes each, the
+sequencer's testbench and reset test once in about 10 CPU-seconds, and the
+stock OpenROAD flow on the sequencer once in about 1.25 CPU-minutes with two
+threads (each measured with ``/usr/bin/time`` on ``signoff sim``). The whole
+run on a clean clone of commit 07ce1c4 took 30 minutes and 44 seconds of wall
+time and 195.1 core-minutes, over the budget of 30 minutes: its planted bias
+fault named the row ``current_fast``, so sign-off ran the whole-channel current
+testbench again (4.8 minutes) after every other testbench had ended. The fault
+now names the own row ``unit_current_fast`` of the operating-point testbench,
+which it also fails, in a few seconds. The whole run on a clean clone of
+commit 9727c01 then took 25 minutes of wall time and 187.4 core-minutes, with
+the faults at 11 seconds.

@@ -28,7 +28,7 @@ offsets of both stages are stored at the output.
 ## 2 Results
 
 The figures below were printed by one whole run of `.ci/run` on a clean clone of
-commit c0db241 on 2026-12-26 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
+commit 9727c01 on 2026-12-26 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
 OPEN, every failure on the pending list). In that run the core is simulated from
 its extracted layout and every other block from its schematic; the source column
 says which rows that touches. The corner is the one where the figure is worst;
@@ -49,19 +49,22 @@ says which rows that touches. The corner is the one where the figure is worst;
 | `storage_loop_pm` | at least 45 deg | 104.8 deg (low-power range); 117.3 deg typical | fast_hot | extracted core | met |
 | `bias_start` | 0.95 to 1.05 | 0.9999 to 1.0001 | all | schematic | met |
 | `bias_start_current` | at least 0.1 uA | 0.320 uA | slow_cold | schematic | met |
-| `model_delay` | at most 20 % | none | | | pending: the model is not built |
-| `model_noise` (stretch) | at most 300 uV | none | | | pending: the model is not built |
-| `sequencer_bench` | 0 failed checks | none | | | pending: not built |
-| `sequencer_reset` | 0 unknown outputs | none | | | pending: not built |
-| `flow_violations` | 0 | none | | | pending: the flow is not run |
-| `flow_slack` | at least 0 ns | none | | | pending: the flow is not run |
+| `model_delay` | at most 20 % | 2.64 % (model 4.80 ns, transistors 4.67 ns at +10 mV) | typical | model against the extracted core | met |
+| `model_noise` (stretch) | at most 300 uV | 351 to 533 uV, estimate from .noise | fast_hot | model | missed, stretch row |
+| `sequencer_bench` | 0 failed checks | 0 of 3,919,101 | | RTL in Icarus Verilog | met |
+| `sequencer_reset` | 0 unknown outputs | 0 (43,272 checks) | | RTL in Icarus Verilog | met |
+| `flow_violations` | 0 | 0 (routing DRC and antenna) | | routed sequencer | met |
+| `flow_slack` | at least 0 ns | 0.074 ns (hold, fast corner); setup 0.370 ns at slow | slow and fast, 5 % derate | routed sequencer | met |
 | `eq_to_cross_gap` (own) | 200 to 600 ps | 294 to 455 ps | fast_hot to slow_cold | schematic | met |
 | `driver_timing` (own) | 0 gaps out of bounds | 0 | all | schematic | met |
 | `tap_settling` (own) | at most 6.6 kohm | 3.88 kohm | slow_cold | schematic | met |
 | `core_loop_pm` (core, own) | at least 45 deg | 103.1 deg | fast_hot | extracted core alone | met |
 | `bias_start_crossing` (own) | 0.95 to 1.05 | met | ss, 1.08 V, -40 C, bcs | schematic | met |
+| `unit_current_fast` (own) | 4.0 to 6.3 uA | 5.26 uA | typical | schematic | met |
 | planted fault `startup_cut` | caught by `bias_start` | caught | | schematic | met |
 | planted fault `caps_swapped` | caught by the core's LVS | caught | | layout | met |
+| planted fault `eq_early` | caught by `sequencer_bench` | caught | | RTL | met |
+| planted fault `fast_bank_length` | caught by `unit_current_fast`; moves the model's delay | caught | | schematic | met |
 
 The residual offset keeps about 0.3 of each sample's offset before auto-zero,
 in both ranges. On the nominal core with a planted input offset, that share
@@ -113,7 +116,11 @@ runs of the startup and ladder testbenches.
 
 These figures are from the `startup` and `ladder` testbenches in the same CI run (schematic).
 
-The drawn core measures 112.16 by 94.61 um (10611 um2, the layout's bounding box). The other blocks are not drawn yet.
+The drawn core measures 112.16 by 94.61 um (10611 um2, the layout's bounding
+box). The sequencer, placed and routed by the stock OpenROAD flow, has 181
+standard cells (32 flip-flops) in a core of 7265 um2. The analog blocks other
+than the core are not drawn; the datasheet gives their device area and an
+estimate of their drawn area (`sizing/area.py`).
 
 ## 4 Pins
 
@@ -220,9 +227,8 @@ layout, runs both LVS and rule targets and `make test`, then `signoff run` on
 every configuration, prints `signoff/pending`, and ends with its wall time and
 the CPU time (user and system) of all its steps.
 
-The whole of `.ci/run` on a clean clone of commit c0db241 took 24 minutes of wall
-time and 177.8 core-minutes of CPU on this 8-core machine on 2026-12-26 (its own
-last lines), within the budget of 30 minutes and 200 core-minutes; the run of
-commit 92ae293 had taken 35 minutes and 249.5 core-minutes. A 2-core machine
-would need about 90 minutes at the same CPU time, within CI's limit of 120. The
-note "CI cost" under `doc/notes/` gives the cost of each testbench.
+The whole of `.ci/run` on a clean clone of commit 9727c01 took 25 minutes of wall
+time and 187.4 core-minutes of CPU on this 8-core machine on 2026-12-26 (its own
+last lines), within the budget of 30 minutes and 200 core-minutes. A 2-core
+machine would need about 95 minutes at the same CPU time, within CI's limit of
+120. The note "CI cost" under `doc/notes/` gives the cost of each testbench.
