@@ -169,6 +169,13 @@ typical, in both ranges, which sets most of its spread. The attempts at these
 rows and the analysis of that share are recorded in "Residual offset, fast
 range" and "Residual offset, low-power range".
 
+The same testbench on the schematic core gives 2.89 mV (fast) and 1.29 mV
+(low-power) at typical and 2.71 and 2.96 mV at slow_cold over 40 samples
+(hand-run ``signoff sim`` of 2026-12-26, schematic). The drawn core's gate lines
+of S9 S10 and EQ couple onto P, Q, E and F, which raises the share that
+survives auto-zero from 0.10 to 0.26 in the low-power range at typical (note
+"Gate lines beside the floating nodes"); their rerouting is not made yet.
+
 .. image:: plots/offset.png
 
 6 Supply current
@@ -286,15 +293,15 @@ the same corner, with the core extracted, and the testbench compares the model
 with a transistor decision at 10 mV. The table below gives its figures with
 nominal devices from the same CI run.
 
-======================================================  ===========  ===========  ===========  =============
-Figure                                                  typical      slow_cold    fast_hot     Limit
-======================================================  ===========  ===========  ===========  =============
-delay at +10 mV, model / transistors, ns                4.80 / 4.67  6.83 / 6.46  5.27 / 5.12
-delay error of the model, %                             2.64         5.73         2.86         20 at typical
-regeneration time constant tau, ns                      1.68         1.74         1.96
-input noise, fast range, estimate from .noise, uV rms   435          351          533          300 (stretch)
-input noise, low-power range, estimate, uV rms          375          298          463
-======================================================  ===========  ===========  ===========  =============
+=====================================================  ===========  ===========  ===========  =============
+Figure                                                 typical      slow_cold    fast_hot     Limit
+=====================================================  ===========  ===========  ===========  =============
+delay at +10 mV, model / transistors, ns               4.80 / 4.67  6.83 / 6.46  5.27 / 5.12
+delay error of the model, %                            2.64         5.73         2.86         20 at typical
+regeneration time constant tau, ns                     1.68         1.74         1.96
+input noise, fast range, estimate from .noise, uV rms  435          351          533          300 (stretch)
+input noise, low-power range, estimate, uV rms         375          298          463
+=====================================================  ===========  ===========  ===========  =============
 
 The noise is an estimate: ngspice has no periodic noise analysis and its
 devices are silent in transient, so the model integrates the ``.noise`` output
@@ -329,6 +336,7 @@ residual offset, fast range        5.65 mV typical, 8.94 slow_cold  "Residual of
 residual offset, low-power range   4.08 mV typical, 7.11 slow_cold  "Residual offset, low-power range"
 M1 M2 drain voltage at 0.90 V      -97 mV at ss, 1.03 V, 105 C      "Input-pair headroom at a 0.90 V common mode"
 model's residual offset            up to 1.62 mV high at slow_cold  "HABOC model", section 4.1
+drawn core against schematic       5.65 against 2.89 mV, fast, tt   "Gate lines beside the floating nodes"
 input noise, fast range (stretch)  351 uV at slow_cold              "HABOC model", section 3
 20 MS/s (stretch)                  5 wrong of 15                    stretch row
 =================================  ===============================  =============================================

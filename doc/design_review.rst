@@ -193,5 +193,8 @@ its fix or its run is not in place yet.
        restorer speed). A share of a large raw offset still survives
        auto-zero on the extracted core (samples of 12 to 16 mV
        raw offset keep 3.5 to 4.5 mV; sample 4 of runs offset_m_tt and
-       offset_p_sc). Open.
+       offset_p_sc). The gate line of S9 S10 still couples 0.98 fF to P and Q
+       and the EQ gate lines 0.5 to 0.9 fF to E and F, which raises the share
+       of a planted offset that survives auto-zero from 0.10 on the schematic
+       to 0.26 (note on gate lines beside the floating nodes). Open.
      - offset and decide on the extracted core.
