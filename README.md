@@ -220,6 +220,10 @@ off; `SIGNOFF OPEN` means that everything that failed is on the pending list
 | `make crossings` | runs each block's shortest testbench at the four crossings, outside CI |
 | `make layout-plot` | redraws the layout picture |
 | `make flow` | takes the sequencer through the stock OpenROAD flow in `build/flow` and prints its violations and slack |
+| `make flow-plot` | redraws the picture of the routed sequencer |
+| `make model-records` | runs the model's long records (offset over mismatch, delay against overdrive, noise) outside CI |
+| `python3 sizing/area.py` | prints the device area of each block and the estimate of its drawn area |
+| `python3 doc/plots/make_plots.py --run DIR` | redraws the datasheet's plots from a sign-off run folder and the model's records; needs matplotlib from PyPI, outside CI |
 
 `.ci/run` installs make, patch and coreutils from Debian and numpy, pytest and
 gdstk from PyPI into `build/venv`, builds the sequencer, the tables and the
