@@ -21,8 +21,9 @@ class MeasureError(Exception):
 # Waveform tables
 # ----------------------------------------------------------------------------
 
-def load_table(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def load_table(path, scales=("time", "frequency")):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames, whose
+    first column is one of scales."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
@@ -30,8 +31,8 @@ def load_table(path):
     if len(lines) < 3:
         raise MeasureError(f"{path} holds fewer than two samples")
     names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
-    if names[0] not in ("time", "frequency") or len(set(names)) != len(names):
-        raise MeasureError(f"{path} does not start with a header of distinct names and time or frequency first")
+    if names[0] not in scales or len(set(names)) != len(names):
+        raise MeasureError(f"{path} does not start with a header of distinct names and {' or '.join(scales)} first")
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
@@ -39,7 +40,7 @@ def load_table(path):
     if rows.ndim != 2 or rows.shape[1] != len(names):
         raise MeasureError(f"{path} has rows of another length than its header")
     if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
-        raise MeasureError(f"{path} holds a value that is not finite, or time runs backwards")
+        raise MeasureError(f"{path} holds a value that is not finite, or its scale runs backwards")
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 

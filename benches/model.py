@@ -521,20 +521,10 @@ wrdata {levels} v(diff) v(sn) v(rn)
 
 def sweep_table(path):
     """Columns of a wrdata file whose scale is a DC sweep, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no sweep file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{path} holds fewer than two points")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
     try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path} holds a value that is not a number: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
-        raise BenchError(f"{path} has rows of another length than its header, or values that are not finite")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+        return measure.load_table(path, scales=("v-sweep",))
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def restorer_level(levels, vdd):

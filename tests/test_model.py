@@ -230,7 +230,7 @@ def test_restorer_sweep_backwards_fails(tmp_path):
     lines = (CASES / "model_restorer_levels.txt").read_text().splitlines()
     path = tmp_path / "levels.txt"
     path.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
-    with pytest.raises(bench.BenchError, match="upwards"):
+    with pytest.raises(bench.BenchError, match="backwards"):
         bench.restorer_level(bench.sweep_table(path), VDD)
 
 
@@ -239,7 +239,7 @@ def test_garbled_or_missing_sweep_fails(tmp_path):
     path.write_text("v-sweep v(diff) v(sn) v(rn)\n0.0 0.0 1.2 1.2\n0.1 0.1 1.2 oops\n")
     with pytest.raises(bench.BenchError, match="not a number"):
         bench.sweep_table(path)
-    with pytest.raises(bench.BenchError, match="no sweep file"):
+    with pytest.raises(bench.BenchError, match="no waveform file"):
         bench.sweep_table(tmp_path / "absent.txt")
 
 

@@ -118,7 +118,8 @@ These figures are from the `startup` and `ladder` testbenches in the same CI run
 
 The drawn core measures 112.16 by 94.61 um (10611 um2, the layout's bounding
 box). The sequencer, placed and routed by the stock OpenROAD flow, has 181
-standard cells (32 flip-flops) in a core of 7265 um2. The analog blocks other
+standard cells (32 flip-flops) in a core of 7265 um2 (flow testbench, CI run of
+commit 9727c01). The analog blocks other
 than the core are not drawn; the datasheet gives their device area and an
 estimate of their drawn area (`sizing/area.py`).
 
