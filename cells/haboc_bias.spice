@@ -37,7 +37,7 @@ Xms   pgate kick  ngate vss  sg13_lv_nmos w=0.5u  l=1u  ng=1 ad=0.145p as=0.145p
 
 Xmpf fastdrain pgate vdda      vdda sg13_lv_pmos w=20u l=2u    ng=20 ad=5.8p  as=5.8p  pd=60.6u ps=60.6u $ 10 times Xmp2, 5 uA
 Xswf fastdrain fast  nbias     vss  sg13_lv_nmos w=1u  l=0.13u ng=1  ad=0.29p as=0.29p pd=2.58u ps=2.58u $ VGS near 0.9 V, 20 mV at 5 uA
-Xmpl slowdrain pgate vdda      vdda sg13_lv_pmos w=2.4u l=2u   ng=2  ad=0.70p as=0.70p pd=7.38u ps=7.38u $ 1.2 times Xmp2, 0.6 uA, which the tails copy as 0.8 uA
+Xmpl slowdrain pgate vdda      vdda sg13_lv_pmos w=2u   l=2u   ng=2  ad=0.58p as=0.58p pd=6.58u ps=6.58u $ as Xmp2, 0.49 uA, which the tails copy as 0.66 uA
 Xswl slowdrain fastb nbias     vss  sg13_lv_nmos w=1u  l=0.13u ng=1  ad=0.29p as=0.29p pd=2.58u ps=2.58u $ VGS near 1 V, 5 mV at 0.6 uA
 
 * ----------------------------------------------------------------------------

@@ -48,20 +48,24 @@ XS5P e azsb sa vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.
 XS6N f azs  sb vss  sg13_lv_nmos w=4u l=0.5u  ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ as S5
 XS6P f azsb sb vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ as S5
 
-* S7 S8 direct, S9 S10 cross, NMOS alone at plates near 0.2 V
+* S7 S8 direct, S9 S10 cross, NMOS alone at plates of 0.3 to 0.46 V
 XS7  p azs a1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ about 1 kohm at 0.2 V, 1 fC of channel charge
 XS8  q azs b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ as S7
-XS9  p x   b1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ as S7, its charge absorption sets the residual
-XS10 q x   a1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.6u ps=2.6u $ as S9
+XS9  p x   b1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u $ twice S7: the plates swing by twice the stored state in slot 11
+XS10 q x   a1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.6u $ as S9
 
 * equaliser
 XEQN e eqs  f vss  sg13_lv_nmos w=8u l=0.5u  ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ wide for the slot-11 bound; one finger, so E and F see equal junctions
 XEQP e eqsb f vdda sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ as the NMOS half
 
 * storage, top plate on the gate side
-XC1A e p cap_cmim w=12.94u l=12.94u $ half of C1, 0.5 pF in all, so 0.2 fC of charge imbalance gives 0.4 mV
-XC1B e p cap_cmim w=12.94u l=12.94u $ C1 in two units for the common-centroid array
-XC2A f q cap_cmim w=12.94u l=12.94u $ as C1A
-XC2B f q cap_cmim w=12.94u l=12.94u $ as C1B
+XC1A e p cap_cmim w=9.15u l=9.15u $ half of C1, 0.25 pF in all, so slot 11 settles through the followers within the fast slot
+XC1B e p cap_cmim w=9.15u l=9.15u $ C1 in two units for the common-centroid array
+XC2A f q cap_cmim w=9.15u l=9.15u $ as C1A
+XC2B f q cap_cmim w=9.15u l=9.15u $ as C1B
+
+* plate hold
+XCP p vss cap_cmim w=10u l=10u $ 0.15 pF holds P while S9 S10 are open against their charge; more slows slot 11
+XCQ q vss cap_cmim w=10u l=10u $ as XCP
 
 .ends haboc_core

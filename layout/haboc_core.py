@@ -21,49 +21,54 @@ except ImportError:  # the PCell pass runs under the kit's KLayout Python
 # ----------------------------------------------------------------------------
 
 # W and ng are totals as in the schematic; a device of several units is split
-# evenly, and every unit keeps the finger width W/ng.
+# evenly, and every unit keeps the finger width W/ng. The drain takes the bar at
+# the lower end of the fingers in the N rows.
 #   name    kind    w      l     ng units  drain   gate    source
 DEVICES = [
-    ("S1N",  "nmos",  1.0, 0.13, 1, 1, "tap",  "s1",   "g1"),
-    ("S1P",  "pmos",  2.0, 0.13, 1, 1, "tap",  "s1b",  "g1"),
-    ("S2N",  "nmos",  1.0, 0.13, 1, 1, "vin",  "s2",   "g1"),
-    ("S2P",  "pmos",  2.0, 0.13, 1, 1, "vin",  "s2b",  "g1"),
-    ("D1N",  "nmos",  0.5, 0.13, 1, 1, "tap",  "s1b",  "tap"),
-    ("D1P",  "pmos",  1.0, 0.13, 1, 1, "tap",  "s1",   "tap"),
-    ("M1",   "nmos",  8.0, 0.50, 2, 2, "a",    "g1",   "t1"),
-    ("M2",   "nmos",  8.0, 0.50, 2, 2, "b",    "tap",  "t1"),
-    ("M5",   "pmos",  8.0, 0.25, 2, 1, "a",    "a",    "vdda"),
-    ("M6",   "pmos",  8.0, 0.25, 2, 1, "b",    "b",    "vdda"),
-    ("MT1",  "nmos", 32.0, 1.00, 8, 2, "t1",   "nbias", "vss"),
-    ("M3",   "nmos", 24.0, 0.50, 4, 4, "a",    "e",    "t2"),
-    ("M4",   "nmos", 24.0, 0.50, 4, 4, "b",    "f",    "t2"),
-    ("M7",   "pmos", 24.0, 0.25, 8, 1, "a",    "e",    "vdda"),
-    ("M8",   "pmos", 24.0, 0.25, 8, 1, "b",    "f",    "vdda"),
-    ("MT2",  "nmos", 16.0, 1.00, 4, 2, "t2",   "nbias", "vss"),
-    ("M9A",  "nmos", 24.0, 0.50, 4, 4, "vdda", "a",    "a1"),
-    ("M9B",  "nmos", 24.0, 0.50, 4, 4, "vdda", "b",    "b1"),
-    ("MSA",  "nmos", 16.0, 1.00, 4, 1, "a1",   "nbias", "vss"),
-    ("MSB",  "nmos", 16.0, 1.00, 4, 1, "b1",   "nbias", "vss"),
-    ("S5N",  "nmos",  4.0, 0.50, 1, 1, "e",    "azs",  "sa"),
-    ("S5P",  "pmos",  4.0, 0.13, 1, 1, "e",    "azsb", "sa"),
-    ("S6N",  "nmos",  4.0, 0.50, 1, 1, "f",    "azs",  "sb"),
-    ("S6P",  "pmos",  4.0, 0.13, 1, 1, "f",    "azsb", "sb"),
-    ("S7",   "nmos",  1.0, 0.13, 1, 1, "p",    "azs",  "a1"),
-    ("S8",   "nmos",  1.0, 0.13, 1, 1, "q",    "azs",  "b1"),
-    ("S9",   "nmos",  1.0, 0.13, 1, 1, "p",    "x",    "b1"),
-    ("S10",  "nmos",  1.0, 0.13, 1, 1, "q",    "x",    "a1"),
-    ("EQN",  "nmos",  8.0, 0.50, 2, 2, "e",    "eqs",  "f"),
-    ("EQP",  "pmos",  8.0, 0.13, 2, 2, "e",    "eqsb", "f"),
+    ("S1N",  "nmos",  1.0, 0.13,  1, 1, "tap",   "s1",    "g1"),
+    ("S1P",  "pmos",  2.0, 0.13,  1, 1, "tap",   "s1b",   "g1"),
+    ("S2N",  "nmos",  1.0, 0.13,  1, 1, "vin",   "s2",    "g1"),
+    ("S2P",  "pmos",  2.0, 0.13,  1, 1, "vin",   "s2b",   "g1"),
+    ("D1N",  "nmos",  0.5, 0.13,  1, 1, "tap",   "s1b",   "tap"),
+    ("D1P",  "pmos",  1.0, 0.13,  1, 1, "tap",   "s1",    "tap"),
+    ("M1",   "nmos",  8.0, 0.50,  2, 2, "a",     "g1",    "t1"),
+    ("M2",   "nmos",  8.0, 0.50,  2, 2, "b",     "tap",   "t1"),
+    ("M5",   "pmos", 10.0, 0.25,  2, 2, "a",     "a",     "vdda"),
+    ("M6",   "pmos", 10.0, 0.25,  2, 2, "b",     "b",     "vdda"),
+    ("M5X",  "pmos",  7.0, 0.25,  2, 2, "a",     "b",     "vdda"),
+    ("M6X",  "pmos",  7.0, 0.25,  2, 2, "b",     "a",     "vdda"),
+    ("MT1",  "nmos", 32.0, 1.00,  8, 2, "t1",    "nbias", "vss"),
+    ("M3",   "nmos", 24.0, 0.50,  4, 4, "a",     "e",     "t2"),
+    ("M4",   "nmos", 24.0, 0.50,  4, 4, "b",     "f",     "t2"),
+    ("M7",   "pmos",  2.5, 0.25,  1, 1, "a",     "e",     "vdda"),
+    ("M8",   "pmos",  2.5, 0.25,  1, 1, "b",     "f",     "vdda"),
+    ("MT2",  "nmos", 24.0, 1.00,  6, 2, "t2",    "nbias", "vss"),
+    ("M9A",  "nmos", 24.0, 0.50,  4, 4, "vdda",  "a",     "a1"),
+    ("M9B",  "nmos", 24.0, 0.50,  4, 4, "vdda",  "b",     "b1"),
+    ("MSA",  "nmos", 16.0, 1.00,  4, 1, "a1",    "nbias", "vss"),
+    ("MSB",  "nmos", 16.0, 1.00,  4, 1, "b1",    "nbias", "vss"),
+    ("S5N",  "nmos",  4.0, 0.50,  1, 1, "e",     "azs",   "sa"),
+    ("S5P",  "pmos",  4.0, 0.13,  1, 1, "e",     "azsb",  "sa"),
+    ("S6N",  "nmos",  4.0, 0.50,  1, 1, "f",     "azs",   "sb"),
+    ("S6P",  "pmos",  4.0, 0.13,  1, 1, "f",     "azsb",  "sb"),
+    ("S7",   "nmos",  1.0, 0.13,  1, 1, "p",     "azs",   "a1"),
+    ("S8",   "nmos",  1.0, 0.13,  1, 1, "q",     "azs",   "b1"),
+    ("S9",   "nmos",  2.0, 0.13,  1, 1, "p",     "x",     "b1"),
+    ("S10",  "nmos",  2.0, 0.13,  1, 1, "q",     "x",     "a1"),
+    ("EQN",  "nmos",  8.0, 0.50,  2, 2, "e",     "eqs",   "f"),
+    ("EQP",  "pmos",  8.0, 0.13,  2, 2, "e",     "eqsb",  "f"),
 ]
 
 # MIM capacitors: the top plate comes first, as in the schematic.
 #   name    w      l      top    bottom
 CAPACITORS = [
     ("CT",   31.6,  31.6,  "tap", "vss"),
-    ("C1A",  12.94, 12.94, "e",   "p"),
-    ("C1B",  12.94, 12.94, "e",   "p"),
-    ("C2A",  12.94, 12.94, "f",   "q"),
-    ("C2B",  12.94, 12.94, "f",   "q"),
+    ("C1A",   9.15,  9.15, "e",   "p"),
+    ("C1B",   9.15,  9.15, "e",   "p"),
+    ("C2A",   9.15,  9.15, "f",   "q"),
+    ("C2B",   9.15,  9.15, "f",   "q"),
+    ("CP",   10.0,  10.0,  "p",   "vss"),
+    ("CQ",   10.0,  10.0,  "q",   "vss"),
 ]
 
 PORTS = ("vin tap a b sa sb a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb "
@@ -76,14 +81,15 @@ PAIRS = [("a", "b"), ("sa", "sb"), ("a1", "b1"), ("e", "f"), ("p", "q"), ("g1", 
 MIRROR = {**dict(PAIRS), **{b: a for a, b in PAIRS}}
 
 # E F and P Q float from the opening of EQ and S9 S10 until the strobe, so no
-# line that moves in that window may run beside them. Their tracks sit on the
-# row side of each channel behind a supply track. The switch gates follow the
-# shield, and the inputs sit at the far side, away from the gates, because a
+# line that moves in that window may run beside them. Their drops leave each
+# row on the side away from the switch gates, so the N1 and capacitor channels
+# carry the storage nets and the N2 and P channels the switching lines.
+# The inputs sit at the far side of a channel, away from the gates, because a
 # gate edge on the tap or G1 is an offset of its own.
-QUIET  = ["e", "f", "p", "q"]
-GATES  = ["s1", "s1b", "s2", "s2b"]
-INPUTS = ["vin", "g1", "tap"]
-SHIELD = {"n1": "vss", "n2": "vss", "p": "vdda", "c": "vss"}
+QUIET     = ["e", "f", "p", "q"]
+SWITCHING = ["s1", "s1b", "s2", "s2b", "azs", "azsb", "x", "xb", "eqs", "eqsb"]
+INPUTS    = ["vin", "g1", "tap"]
+SHIELD    = {"n1": "vss", "n2": "vss", "p": "vdda", "c": "vss"}
 
 # ----------------------------------------------------------------------------
 # Placement
@@ -105,22 +111,29 @@ ROW_N2 = [
     ("S7.0", "S8.0"),
     ("S9.0", "S10.0"),
     ("S5N.0", "S6N.0"),
-    (("M9A.0", "M9B.0", "M9B.1", "M9A.1"), ("M9B.2", "M9A.2", "M9A.3", "M9B.3")),
     ("EQN.0", "EQN.1"),
+    (("M9A.0", "M9B.0", "M9B.1", "M9A.1"), ("M9B.2", "M9A.2", "M9A.3", "M9B.3")),
     (("M1.0",), ("M2.0",)),
 ]
+
+# The differential conductance of the loads is gm5 - gm5x, a small difference,
+# so the diode and cross-coupled units stand as one array. With one unit a side,
+# no order puts a centroid on the axis. This one puts M5 and M5X half a pitch
+# off it on the same side, so a gradient moves gm5 and gm5x together.
 ROW_P = [
     ("S2P.0", None),
     ("S1P.0", "D1P.0"),
-    ("M5.0", "M6.0"),
-    ("M7.0", "M8.0"),
     ("S5P.0", "S6P.0"),
     ("EQP.0", "EQP.1"),
+    (("M7.0",), ("M8.0",)),
+    (("M6X.0", "M5X.0", "M6.0", "M5.0"), ("M5X.1", "M6X.1", "M5.1", "M6.1")),
 ]
 
-# Storage units as A B / B A about the axis; the tap hold capacitor stands left.
+# Storage units as A B / B A about the axis, the plate holds of P and Q beside
+# them and the tap hold capacitor left of it all.
 CAPS_TOP = ("C1A.0", "C2A.0")
 CAPS_BOTTOM = ("C2B.0", "C1B.0")
+CAPS_PLATE = ("CP.0", "CQ.0")
 CAP_HOLD = "CT.0"
 
 # ----------------------------------------------------------------------------
@@ -146,12 +159,15 @@ RING_SPACE    = 0.90
 CHANNEL_SPACE = 1.00
 AXIS_GAP      = 4.00
 CROSS_STEP    = 1.20
+SHIELD_WIDTH  = 3.00
 CAP_GAP       = 2.50
 CAP_AXIS_GAP  = 4.00
 CAP_TAB_M5    = 2.30
 CAP_TAB_TM1   = 5.00
-CAP_SHIELD    = 9.00
-CAP_HOLD_GAP  = 5.00
+CAP_PLATE_GAP = 3.00
+CAP_STRIP_GAP = 3.00
+CAP_HOLD_GAP  = 4.00
+CAP_HOLD_TAB  = 6.10
 
 
 # ----------------------------------------------------------------------------
@@ -347,11 +363,15 @@ class Core:
         self.stacks = {}
         self.channels = {}
         self.spans = {}
+        self.placed = []
 
     # device rows
 
-    def place_row(self, row, channel, mirror, y_base):
-        """Places a MOS row about x = 0 above y_base; mirrored rows face their gates down."""
+    def place_row(self, row, channel, mirror, y_base, quiet=None):
+        """Places a MOS row about x = 0 above y_base; mirrored rows face their gates down.
+
+        Drops of the storage nets go to the channel `quiet` when one is given.
+        """
         slots, dummies = [], []
         x = 0.0
         for left, right in row:
@@ -392,8 +412,12 @@ class Core:
                 self.top.add(ref)
                 for terminal, (dx, dy) in unit.drops.items():
                     gy = origin_y - dy if mirror else origin_y + dy
-                    drops.append((origin_x + side * dx, gy, unit.nets[terminal]))
+                    net = unit.nets[terminal]
+                    target = self.drops.setdefault(quiet, []) if quiet and net in QUIET else drops
+                    target.append((origin_x + side * dx, gy, net))
                 span = max(span, unit.top - unit.bottom)
+                reach = sorted((origin_x, origin_x + side * unit.right))
+                self.placed.append((channel, reach[0], reach[1], set(unit.nets.values())))
         for x, unit in dummies:
             x += shift
             for x0 in (x, -x - unit.l):
@@ -454,8 +478,8 @@ class Core:
         flip = len(self.channels) % 2 == 1
         order = []
         supplies = [SHIELD[name], "vdda" if SHIELD[name] == "vss" else "vss"]
-        rest = [n for n in PORTS + INTERNAL if n not in QUIET + GATES + INPUTS + supplies]
-        for group in (QUIET, supplies[:1], GATES, supplies[1:], rest, INPUTS):
+        rest = [n for n in PORTS + INTERNAL if n not in QUIET + SWITCHING + INPUTS + supplies]
+        for group in (QUIET, supplies[:1], SWITCHING, supplies[1:], rest, INPUTS):
             for net in group:
                 if net in nets and net not in order:
                     pair = [net, MIRROR[net]] if MIRROR.get(net) in nets else [net]
@@ -469,10 +493,19 @@ class Core:
         return self.channels[channel][slot_of(net, x)]
 
     def draw_drops(self, channel):
+        landed = []
         for x, y, net in self.drops.get(channel, []):
             track = self.track_y(channel, net, x)
             square(self.top, VIA[2], x, y, VIA_SIZE)
-            square(self.top, VIA[2], x, track, VIA_SIZE)
+            # Two drops of one net that land within a via of each other share
+            # the first one's via, because overlapping vias break the size rule.
+            near = [dx for dx, dy in landed if dy == track and abs(dx - x) < 0.5]
+            if near:
+                rect(self.top, METAL[3], min(x, near[0]) - WIRE / 2, track - 0.145,
+                     max(x, near[0]) + WIRE / 2, track + 0.145)
+            else:
+                square(self.top, VIA[2], x, track, VIA_SIZE)
+                landed.append((x, track))
             low, high = sorted((y, track))
             rect(self.top, METAL[3], x - WIRE / 2, low - 0.145, x + WIRE / 2, high + 0.145)
 
@@ -537,6 +570,8 @@ class Core:
         for net, x in jumpers.items():
             stops = [(slots[net], channel) for channel, slots in self.channels.items() if net in slots]
             ys = sorted(y for y, _ in stops)
+            # storage jumpers run on Metal5, over the Metal4 shields
+            level = 5 if net in QUIET else 4
             for side in (-x, x):
                 for y, channel in stops:
                     # A jumper beside a drop of its own net shares the drop's via,
@@ -544,10 +579,61 @@ class Core:
                     near = [dx for dx, _, n in self.drops.get(channel, [])
                             if slot_of(n, dx) == net and 0 < abs(dx - side) < 0.5]
                     at = near[0] if near else side
-                    via_stack(self.top, at, y, 2, 4)
-                    if near:
-                        square(self.top, METAL[4], at, y, PAD)
-                rect(self.top, METAL[4], side - WIRE / 2, ys[0] - 0.145, side + WIRE / 2, ys[-1] + 0.145)
+                    via_stack(self.top, at, y, 2, level)
+                    if near or level == 5:
+                        square(self.top, METAL[level], at, y, PAD)
+                rect(self.top, METAL[level], side - WIRE / 2, ys[0] - 0.145, side + WIRE / 2, ys[-1] + 0.145)
+
+    def quiet_jumper_x(self, net, low, high, crossed, exposed, taken):
+        """Left x of the jumper of a storage net from channel low to channel high.
+
+        The jumper keeps clear of every drop in the channels that it crosses,
+        where its shield stands, 2 um clear of every switching drop, and off
+        the units with a switching terminal in the rows that it crosses
+        unshielded. Tabs of the inputs stay 3 um away.
+        """
+        own = [x for x, _, n in self.drops[low] if slot_of(n, x) == net and x < 0]
+        target = sum(own) / len(own)
+        busy = set(SWITCHING)
+
+        def clear(x):
+            if any(abs(x - t) < 1.6 for t in taken):
+                return False
+            for side in (x, -x):
+                for channel in crossed:
+                    points = self.drops.get(channel, []) + self.stacks.get(channel, [])
+                    if any(abs(dx - side) < 1.0 for dx, _, _ in points):
+                        return False
+                for points in self.drops.values():
+                    if any(n in SWITCHING and abs(dx - side) < 2.0 for dx, _, n in points):
+                        return False
+                for points in self.stacks.values():
+                    if any(n in INPUTS and abs(dx - side) < 3.0 for dx, _, n in points):
+                        return False
+                for channel, x0, x1, nets in self.placed:
+                    if channel in exposed and nets & busy and x0 - 1.5 < side < x1 + 1.5:
+                        return False
+                for channel in (low, high):
+                    track = self.channels[channel][net]
+                    for dx, y, n in self.drops.get(channel, []):
+                        ends = sorted((y, self.track_y(channel, n, dx)))
+                        if ends[0] - 0.3 <= track <= ends[1] + 0.3 and abs(dx - side) < 0.7:
+                            return False
+                    if any(abs(dx - side) < 1.2 for dx, _, _ in self.stacks.get(channel, [])):
+                        return False
+            return True
+
+        candidates = [x for x in (-snap(2.5 + 0.05 * k) for k in range(1000))
+                      if clear(x) and x > min(taken)]
+        if not candidates:
+            raise SystemExit(f"haboc_core: no clear place for the jumper of {net}")
+        return min(candidates, key=lambda x: abs(x - target))
+
+    def shield(self, x, spans):
+        """Metal4 strips under a storage jumper, each (y0, y1, channel) tied to the channel's shield track."""
+        for y0, y1, channel in spans:
+            rect(self.top, METAL[4], x - SHIELD_WIDTH / 2, y0, x + SHIELD_WIDTH / 2, y1)
+            via_stack(self.top, x, self.channels[channel][SHIELD[channel]], 2, 4)
 
     # capacitors
 
@@ -591,35 +677,42 @@ def build(out_path, work):
     core = Core(library, units, pcells)
     rim = RING_SPACE + 0.3
 
-    # N1 row, its ring and channel
+    # N1 row, its ring and channel, which also takes the storage drops of the N2 row
     half1, y0, y1 = core.place_row(ROW_N1, "n1", False, 0.0)
     ring_top = y1 + RING_SPACE
     core.ring(half1 + rim, y0 - RING_SPACE, ring_top, "p", ring_top, "n1")
-    n1_nets = {slot_of(n, x) for x, _, n in core.drops["n1"]} | {"xb"}
-    n1_top = core.channel("n1", n1_nets, ring_top + RING_WIDTH / 2 + CHANNEL_SPACE)
+    n1_nets = {slot_of(n, x) for x, _, n in core.drops["n1"]} | (row_slots(units, ROW_N2) & set(QUIET))
+    n1_top = core.channel("n1", n1_nets, ring_top + RING_WIDTH / 2 + CHANNEL_SPACE, row_above=True)
 
     # N2 row above it, with its own ring and channel
     ring_low = n1_top + CHANNEL_SPACE + RING_WIDTH / 2
-    half2, y0, y1 = core.place_row(ROW_N2, "n2", False, ring_low + RING_SPACE)
+    half2, y0, y1 = core.place_row(ROW_N2, "n2", False, ring_low + RING_SPACE, quiet="n1")
     ring_top = y1 + RING_SPACE
     core.ring(half2 + rim, ring_low, ring_top, "p", ring_top, "n2")
-    n2_nets = {slot_of(n, x) for x, _, n in core.drops["n2"]}
+    n2_nets = {slot_of(n, x) for x, _, n in core.drops["n2"]} | {"xb"}
     n2_top = core.channel("n2", n2_nets, ring_top + RING_WIDTH / 2 + CHANNEL_SPACE)
 
-    # PMOS row above its channel, gates facing down
-    p_top = core.channel("p", row_slots(units, ROW_P), n2_top + CHANNEL_SPACE + 0.5, row_above=True)
+    # PMOS row above its channel, gates facing down, storage drops up
+    p_nets = row_slots(units, ROW_P) - set(QUIET)
+    p_top = core.channel("p", p_nets, n2_top + CHANNEL_SPACE + 0.5, row_above=True)
     ring_low = p_top + CHANNEL_SPACE + RING_WIDTH / 2
-    half3, y0, y1 = core.place_row(ROW_P, "p", True, ring_low + RING_SPACE)
+    half3, y0, y1 = core.place_row(ROW_P, "p", True, ring_low + RING_SPACE, quiet="c")
     ring_top = y1 + RING_SPACE
     core.ring(half3 + rim, ring_low, ring_top, "n", ring_low, "p")
 
-    # capacitor channel, the storage array above it and the hold capacitor left of it
+    # capacitor channel, the storage array above it, the plate holds beside it
+    # and the tap hold capacitor left of them
     width = units[CAPS_TOP[0]].w
     inner, outer = CAP_AXIS_GAP / 2, CAP_AXIS_GAP / 2 + width
+    plate = units[CAPS_PLATE[0]]
+    plate_x = outer + CAP_TAB_TM1 + CAP_PLATE_GAP
+    strip_x = plate_x + plate.w + CAP_STRIP_GAP
     hold = units[CAP_HOLD]
-    hold_x = -outer - CAP_SHIELD - 1.0 - CAP_HOLD_GAP - hold.w
-    placed = [(CAPS_BOTTOM[0], -1), (CAPS_BOTTOM[1], 1), (CAPS_TOP[0], -1), (CAPS_TOP[1], 1), (CAP_HOLD, -1)]
+    hold_x = -strip_x - 1.0 - CAP_HOLD_GAP - hold.w
+    placed = [(CAPS_BOTTOM[0], -1), (CAPS_BOTTOM[1], 1), (CAPS_TOP[0], -1), (CAPS_TOP[1], 1),
+              (CAPS_PLATE[0], -1), (CAPS_PLATE[1], 1), (CAP_HOLD, -1)]
     cap_nets = {slot_of(n, side) for key, side in placed for n in units[key].nets.values()} - set(INPUTS)
+    cap_nets |= {slot_of(n, x) for x, _, n in core.drops["c"]}
     c_top = core.channel("c", cap_nets, ring_top + RING_WIDTH / 2 + CHANNEL_SPACE, row_above=True)
     low_y = c_top + CAP_GAP + 0.6
     high_y = low_y + width + CAP_GAP
@@ -641,30 +734,45 @@ def build(out_path, work):
         rect(core.top, TOPMETAL1, side * (outer - 1.0), stub - 2.0, side * (outer + CAP_TAB_TM1), stub)
         core.plate_tab(side * (outer + CAP_TAB_TM1), stub, nets["top"], True)
 
-    # A vss strip stands on both sides of the array. Without it the hold
-    # capacitor couples about 1 fF more to E than to F.
+    # plate holds of P and Q, tabs straight down
+    for key, side in placed[4:6]:
+        nets = units[key].nets
+        core.cap(units[key], plate_x if side > 0 else -plate_x - plate.w, low_y)
+        core.plate_tab(side * (plate_x + 1.5), low_y + 1.0, nets["top"], True)
+        core.plate_tab(side * (plate_x + plate.w - 0.5), low_y, nets["bottom"], False)
+
+    # A vss strip stands on both sides, outside the plate holds, so that the
+    # hold capacitor couples to neither storage side.
     for side in (-1, 1):
-        core.plate_tab(side * (outer + CAP_SHIELD), high_y + width, "vss", True)
+        core.plate_tab(side * strip_x, high_y + width, "vss", True)
     core.cap(hold, hold_x, low_y)
-    core.plate_tab(hold_x + hold.w - 4.0, low_y, hold.nets["bottom"], False)
+    core.plate_tab(hold_x + hold.w - 8.0, low_y, hold.nets["bottom"], False)
     # The tap reaches the hold capacitor from the P channel, which keeps the
     # inputs out of the capacitor channel and away from the storage plates.
-    core.plate_tab(hold_x + hold.w - 1.5, low_y + 1.0, hold.nets["top"], True, "p")
+    core.plate_tab(hold_x + hold.w - CAP_HOLD_TAB, low_y + 1.0, hold.nets["top"], True, "p")
 
     # jumpers between channels, mirrored at both edges
-    ranked = ["vss", "vdda"] + GATES + PORTS + INTERNAL
+    ranked = ["vss", "vdda"] + SWITCHING + PORTS + INTERNAL
     jumper_nets = [n for n in dict.fromkeys(ranked) if n not in MIRROR or n in dict(PAIRS)]
     jumper_nets = [n for n in jumper_nets if sum(n in s for s in core.channels.values()) > 1]
     jumper_nets = [n for n in jumper_nets if n not in QUIET]
     edge = max(half1, half2, half3) + rim + RING_WIDTH / 2 + 2.0
     jumpers = {n: edge + k * JUMPER_PITCH for k, n in enumerate(jumper_nets)}
 
-    # E and P rise on their innermost drop in the lowest channel instead, so
-    # their tracks stay short and never reach the switches at the row ends.
+    # E and P rise from the N1 channel to the capacitor channel on Metal5, inside
+    # the edge jumpers, over a shield in every channel that they cross.
+    def extent(channel):
+        ys = core.channels[channel].values()
+        return min(ys) - 0.4, max(ys) + 0.4
+
+    spans = [(*extent("n2"), "n2"), (*extent("p"), "p")]
+    taken = [-edge + 0.6]
     for net in [n for n in QUIET if n in dict(PAIRS)]:
-        lowest = min((c for c in core.channels if net in core.channels[c]),
-                     key=lambda c: core.channels[c][net])
-        jumpers[net] = min(-x for x, _, n in core.drops[lowest] if n == net and x < 0)
+        x = core.quiet_jumper_x(net, "n1", "c", ["n2", "p"], ["n2", "p"], taken)
+        taken.append(x)
+        jumpers[net] = -x
+        for side in (x, -x):
+            core.shield(side, spans)
 
     for channel in core.channels:
         core.draw_drops(channel)

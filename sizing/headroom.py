@@ -78,8 +78,12 @@ def sizes(folder=CELLS):
         return round(count)
 
     m5, m7 = device_size("haboc_gm1", "XM5", folder), device_size("haboc_gm2", "XM7", folder)
-    if m5[1] != m7[1]:
-        raise ValueError("M5 and M7 must share one L, since their widths split the current")
+    cross = device_size("haboc_gm1", "XM5X", folder)
+    if not m5[1] == m7[1] == cross[1]:
+        raise ValueError("M5, M5X and M7 must share one L, since their widths split the current")
+
+    # M5X has M5's gate voltage in auto-zero, where A and B are equal
+    m5 = (m5[0] + cross[0], m5[1])
     return {
         "m1": device_size("haboc_gm1", "XM1", folder) + (units("haboc_gm1", "XMT1") / 2,),
         "m3": device_size("haboc_gm2", "XM3", folder) + (units("haboc_gm2", "XMT2") / 2,),

@@ -11,15 +11,15 @@ edit of that table.
 The two halves of the comparator are drawn as mirror images about a vertical
 axis. A device of one half faces its partner of the other half at the mirrored
 position, with the nets A, SA, A1, E, P and the gate of M1 (G1) exchanged for
-B, SB, B1, F, Q and the tap. Devices shared by both halves (the tails, EQ) are
-split into two units placed as a mirrored pair.
+B, SB, B1, F, Q and the tap. Devices shared by both halves (the tails and EQ)
+are split into two units placed as a mirrored pair.
 
 .. image:: ../plots/layout_core.png
 
 1 Floorplan
 -----------
 
-The core is 112.16 um wide and 94.61 um high (10611 um2). The rows are listed
+The core is 120.75 um wide and 93.81 um high (11328 um2). The rows are listed
 below from the bottom up. Each row is given from its outer edge to the axis,
 and the right half holds the partners in the same order.
 
@@ -27,71 +27,86 @@ and the right half holds the partners in the same order.
 Row                Left half, outer edge to axis
 =================  ==============================================================
 N1 (NMOS)          MSA, MT1, MT2, M3 M4 M4 M3, M2, in a p+ tie ring
-N1 channel         12 Metal2 tracks
-N2 (NMOS)          S2, S1, S7, S9, S5, M9A M9B M9B M9A, EQ, M1, in a p+ tie ring
-N2 channel         20 Metal2 tracks
-P channel          13 Metal2 tracks
-P row (PMOS)       S2, S1, M5, M7, S5, EQ, in an n+ tie ring and one n-well,
-                   gates facing down
+N1 channel         12 Metal2 tracks, storage nets on the N2 side
+N2 (NMOS)          S2, S1, S7, S9, S5, EQ, M9A M9B M9B M9A, M1, in a p+ tie ring
+N2 channel         18 Metal2 tracks
+P channel          12 Metal2 tracks
+P row (PMOS)       S2, S1, S5, EQ, M7, M6X M5X M6 M5, in an n+ tie ring and one
+                   n-well, gates facing down
 Capacitor channel  5 Metal2 tracks
-Capacitors         C1 and C2 units in a 2 x 2 array on the axis, Ctap left of it
+Capacitors         C1 and C2 units in a 2 x 2 array on the axis, CP left of it
+                   and CQ right of it, Ctap at the left edge
 =================  ==============================================================
 
 The half-size dummies of S1 (D1N and D1P) take the place of S1's partners in
-the right half. S2 has no partner.
+the right half. S2 has no partner. The followers' drains and every load source
+are on vdda, so the P channel lies directly above the N2 channel and no bias
+row stands between them. The width is set by the capacitor row, where Ctap
+(31.6 um) stands left of the plate holds.
 
 2 Routing
 ---------
 
-Every device terminal is brought by a vertical Metal3 drop to a track of its
-row's channel. A track is a slot that carries one net left of the axis and the
-mirror net right of it, so a drop and its mirror image always land on the same
-track. A pair whose nets each stay on their own side of the axis in a channel
-(P and Q in the N2 channel, for example) takes one slot there, and each track
-ends at its innermost drop. Where a net of a pair also lands on the far side,
-the pair takes two adjacent slots that swap at the axis. The net of the lower
-slot crosses on Metal3 at x = 0 and the other net on Metal4 within 1.2 um of
-the axis, and the order of the two slots alternates from one channel to the
-next, so each net of a pair takes the Metal3 crossing in about half of the
-channels.
+Every device terminal is brought by a vertical Metal3 drop to a track of a
+channel next to its row. A track is a slot that carries one net left of the
+axis and the mirror net right of it, so a drop and its mirror image always land
+on the same track. A pair whose nets each stay on their own side of the axis in
+a channel takes one slot there, and each track ends at its innermost drop.
+Where a net of a pair also lands on the far side, the pair takes two adjacent
+slots that swap at the axis. The net of the lower slot crosses on Metal3 at
+x = 0 and the other net on Metal4 within 1.2 um of the axis, and the order of
+the two slots alternates from one channel to the next.
 
-E, F, P and Q float from the opening of EQ and of S9 S10 until the strobe, so
-no line that moves in that window may run beside them. The tracks of each
-channel are therefore placed in groups, listed below from the row side of the
-channel outward.
+E, F, P and Q float from the opening of EQ and of S9 S10 (slot 12) until the
+strobe, and so do the top plates of CP and CQ. The lines that switch in that
+window (x, xb, eqs, eqsb, azs, azsb, s1, s1b, s2, s2b) therefore never share a
+channel with them. A drop of a storage net leaves its row on the side away
+from the gates: the N2 row sends E, F, P and Q down into the N1 channel, and
+the P row sends E and F up into the capacitor channel. Every other terminal of
+those rows goes to the N2 and P channels. The channels then carry the groups
+below.
 
-=======  ============================  =========================================
-Group    Nets                          Reason
-=======  ============================  =========================================
-Storage  E, F, P, Q                    next to the row's tie ring, short drops
-Shield   vss (vdda in the P channel)   screens the storage tracks
-Gates    S1, S1B, S2, S2B              two tracks or more from any storage track
-Others   A, B, SA, SB, A1, B1, bias,   driven nodes, supplies and clocks
-         clocks, tails
-Inputs   vin, G1, tap                  far side, away from the switch gates
-=======  ============================  =========================================
+=================  ==============================  ==================================
+Channel            Storage nets                    Switching lines
+=================  ==============================  ==================================
+N1                 E, F, P, Q (gates of M3 M4,     none
+                   drains of S5N S7 S9 EQN)
+N2                 none                            s1, s1b, s2, azs, x, xb, eqs
+P                  none                            s1, s1b, s2b, azsb, eqsb
+Capacitor          E, F, P, Q                      none
+=================  ==============================  ==================================
 
-The inputs are kept apart from the switch gates as well, because an edge of S1
-or S2 on the tap or on G1 is an input offset of its own. A net that has tracks
-in several channels is joined by a Metal4 jumper at one edge of the core, and
-its partner by the mirrored jumper at the other edge. Nets that map to
-themselves (supplies, bias, clocks) run across the axis and are jumpered at
-both edges. E and P are the exception. Each rises on Metal4 at its own
-innermost drop in its lowest channel (x = -7.06 um for E, -26.73 um for P, and
-the mirror positions for F and Q), so their tracks stay short and never reach
-S1, S2 and the S1 dummies at the row ends. Where such a jumper meets a drop of
-its own net, the two share one via.
+Within a channel the tracks are placed in groups, from the row side outward:
+the storage nets, the shield supply (vss, or vdda in the P channel), the
+switching lines, the other supply, the driven nodes, bias and tails, and last
+the inputs (vin, G1, tap), because an edge of S1 or S2 on the tap or on G1 is
+an input offset of its own.
+
+E and P rise from the N1 channel to the capacitor channel on Metal5, at
+x = -37.10 um for E and -38.70 um for P (F and Q at the mirror positions),
+just outside the N2 row. Over the N2 channel each pair of jumpers runs above a
+Metal4 strip 3 um wide tied to vss, and over the P channel above one tied to
+vdda, so that the switching tracks that they cross see the shield and not the
+jumper. The script picks the place of each jumper: 1 um clear of every drop in
+the channels that it crosses, 2 um clear of every switching drop, off every
+unit with a switching terminal in the N2 and P rows, and 3 um clear of the
+tap's tab. Every other net that has tracks in several channels is joined by a
+Metal4 jumper at one edge of the core, and its partner by the mirrored jumper
+at the other edge. These jumpers span only the channels of their own net, and
+no storage track reaches the edges.
 
 The capacitor plates reach the capacitor channel through Metal5 tabs (bottom
 plate) and TopMetal1 tabs (top plate), each ending on a via stack. The tabs of
-the lower units go straight down, and those of the upper units run down the
-outer edges of the array. A TopMetal1 strip tied to vss stands beside each
-outer edge, so that Ctap couples to neither storage plate. The top plate of
-Ctap runs on its TopMetal1 tab past the capacitor channel and the P row down
-to the tap track of the P channel, so the capacitor channel carries only vss
-and the storage nets. Every port is labelled on the outer end of its lowest
-track, and the port ``xb``, which has no device in the core, is a labelled
-Metal2 stub on the axis.
+the lower units and of CP CQ go straight down, and those of the upper units run
+down the outer edges of the array. A TopMetal1 strip tied to vss stands outside
+CP and CQ, so that Ctap couples to neither storage side. The top plate of Ctap
+runs on its TopMetal1 tab past the capacitor channel and the P row down to the
+tap track of the P channel, 0.55 um inside the edge jumper of vss, so the
+capacitor channel carries only vss and the storage nets. The bottom plate of
+Ctap lands on the vss track 1.9 um further out, past the vss jumper, because
+no other edge jumper reaches the capacitor channel. Every port is labelled on
+the outer end of its lowest track, and the port ``xb``, which has no device in
+the core, is a labelled Metal2 stub on the axis in the N2 channel.
 
 3 Matching
 ----------
@@ -101,40 +116,60 @@ dummy gates, poly stripes of the array's L beside the outer diffusions. A
 tied-off dummy transistor is not used because the kit's KLayout LVS would count
 it as a device that the schematic lacks.
 
-============  ===========================================  ==========================
-Devices       Placement                                    Centroid
-============  ===========================================  ==========================
-M1 M2         2 x 2 array, M1 M2 over M2 M1 (rows N2, N1)  common, on the axis
-M3 M4         M3 M4 M4 M3 left, M4 M3 M3 M4 right (N1)     common, on the axis
-M9A M9B       M9A M9B M9B M9A left, mirrored right (N2)    common, on the axis
-C1 C2         2 x 2 array, C1A C2A over C2B C1B            common, on the axis
-EQ            one unit each side of the axis (N2, P)       split evenly
-MT1 MT2       one unit each side of the axis (N1)          on the axis
-============  ===========================================  ==========================
+==============  ================================================  ==========================
+Devices         Placement                                         Centroid
+==============  ================================================  ==========================
+M1 M2           2 x 2 array, M1 M2 over M2 M1 (rows N2, N1)       common, on the axis
+M3 M4           M3 M4 M4 M3 left, M4 M3 M3 M4 right (N1)          common, on the axis
+M9A M9B         M9A M9B M9B M9A left, M9B M9A M9A M9B right (N2)  common, on the axis
+M5 M5X M6 M6X   one array, M6X M5X M6 M5 left, M5X M6X M5 M6      M5 and M5X 1.41 um right
+                right (P)                                         of the axis, M6 and M6X
+                                                                  1.41 um left of it
+M7 M8           one unit each side, next to the loads, dummy      mirrored pair
+                gates at both ends (P)
+C1 C2           2 x 2 array, C1A C2A over C2B C1B                 common, on the axis
+CP CQ           one unit each side of the array (capacitors)      mirrored pair
+EQ              one unit each side of the axis                    split evenly
+MT1 MT2         one unit each side of the axis (N1)               on the axis
+==============  ================================================  ==========================
 
 In every group the mirror image of an A unit is a B unit, so the wiring of the
-two halves is the same and each half also keeps its own centroid on the axis.
-The storage capacitors are split into units of 12.94 um by 12.94 um (0.25 pF)
-for the array. The schematic carries the units as XC1A and XC1B (E to P) and
-XC2A and XC2B (F to Q), because the kit's KLayout LVS combines parallel MIM
-units only into a device of the unit's size.
+two halves is the same. The load of A is the difference of the diode M5 and
+the cross-coupled M5X, each of one finger a side, and with one unit a side no
+order of the four devices can put a centroid on the axis. The order above
+moves M5 and M5X by the same half pitch (1.41 um) to the same side, so a
+gradient along the row changes gm5 and gm5x together and the difference
+gm5 - gm5x, which sets the differential gain of Gm1, much less. The
+width-weighted offset of the load of A is (10 um - 7 um) x 1.41 um, against
+(10 um + 7 um) x 2.82 um for the order M5 M6X M6 M5X. M7 M8 have a single
+finger of 2.5 um, so they stand as a mirrored pair beside the loads.
+
+The storage capacitors are split into units of 9.15 um by 9.15 um (0.125 pF)
+for the array, and CP CQ are single units of 10 um (0.15 pF). The schematic
+carries the units as XC1A and XC1B (E to P) and XC2A and XC2B (F to Q), because
+the kit's KLayout LVS combines parallel MIM units only into a device of the
+unit's size.
 
 4 Checks
 --------
 
 The checks of the drawn core are listed below, with the figures of one run on
-2026-12-25 of the present device table against a schematic that carries the
-capacitor units of section 3.
+2026-12-26 of the present device table against the schematic in ``cells/``.
+The signoff figures come from ``signoff run signoff/core.toml``, whose verdict
+was SIGNOFF PASS.
 
 =======================  ===========================================  ======================================  ========
 Check                    Command                                      Result                                  Time
 =======================  ===========================================  ======================================  ========
-Kit DRC                  ``signoff run signoff/core.toml``, drc       no violation (density and antennas      8 s
+Kit DRC                  ``signoff run signoff/core.toml``, drc       no violation (density and antennas      14 s
                                                                       not run by signoff on this cell)
-LVS, Magic and netgen    ``signoff run signoff/core.toml``, lvs       58 devices and 25 ports match           3 s
-Kit LVS, KLayout deep    ``make layout-lvs``                          netlists match                          8 s
-LU.b and wide metal      ``make layout-rules``                        0 violations                            0.3 s
-Planted fault            ``caps_swapped`` in ``signoff/core.toml``    caught by ``lvs:haboc_core``            3 s
+LVS, Magic and netgen    ``signoff run signoff/core.toml``, lvs       layout matches the schematic            3 s
+Kit LVS, KLayout deep    ``make layout-lvs``                          netlists match                          9 s
+LU.b and wide metal      ``make layout-rules``                        0 violations                            2 s
+Spec rows                ``signoff run signoff/core.toml``, spec      core_loop_pm 103.7 deg (at least 45),   7 s
+                                                                      floating_coupling 0.0224 fF (at most
+                                                                      0.1)
+Planted fault            ``caps_swapped`` in ``signoff/core.toml``    caught by ``lvs:haboc_core``            4 s
 =======================  ===========================================  ======================================  ========
 
 The kit's LVS reader takes MOS and MIM devices as M and C elements and reads an
@@ -161,128 +196,82 @@ TopMetal2           5 um         50 um       5.00 um
 The script measures Manhattan edges only and refuses a layout with any other
 edge on a measured layer.
 
+``layout/couplings.py NETLIST`` reads an extracted netlist and sums, for each
+of E, F, P and Q and each switching line, every capacitor between the two nets
+in either order. It prints the table, the largest coupling of each node and
+the largest of all as ``coupling_max_ff``, and fails on a missing file, a
+netlist without ``haboc_core``, a floating node without any capacitor or a
+value that is no number. With ``--less-own``, which the ``couplings`` bench of
+``signoff/core.toml`` gives it on the netlist that signoff extracts, it first
+takes off the switches' own coupling of section 5.
+
 5 Extracted figures
 -------------------
 
-Magic extracts 557.6 fF of wiring capacitance from the core in the run of
-section 4 (632.3 fF in the previous revision, whose storage tracks ran to the
-edge jumpers). The mirrored halves carry equal wiring, apart from the crossings
-at the axis and the parts that have no partner: S2 and S1 on G1, and the
-half-size dummies and Ctap on the tap. The tap therefore carries more wiring
-than G1.
+Magic extracts 599.5 fF of wiring capacitance from the core in the run of
+section 4. The wiring capacitance of each matched net is given below, summed
+over every extracted capacitor of the net.
 
-The wiring capacitance of each matched net is given below, summed over every
-extracted capacitor of the net, for the previous revision and for the present
-routing.
+=========  =================  =================
+Pair       Wiring             Difference
+=========  =================  =================
+A / B      68.20 / 68.04 fF   +0.16 fF (0.2 %)
+E / F      48.13 / 48.10 fF   +0.03 fF (0.1 %)
+P / Q      30.56 / 30.52 fF   +0.03 fF (0.1 %)
+SA / SB    13.19 / 13.04 fF   +0.14 fF (1.1 %)
+A1 / B1    32.69 / 32.59 fF   +0.10 fF (0.3 %)
+G1 / tap   60.37 / 68.22 fF   -7.85 fF (11.5 %)
+=========  =================  =================
 
-=========  =================  =================  =================
-Pair       Previous revision  Present routing    Difference
-=========  =================  =================  =================
-A / B      58.52 / 58.60 fF   58.80 / 58.68 fF   +0.12 fF (0.2 %)
-E / F      72.89 / 72.58 fF   49.41 / 49.49 fF   -0.08 fF (0.2 %)
-P / Q      44.91 / 44.74 fF   29.00 / 28.96 fF   +0.04 fF (0.1 %)
-SA / SB    19.02 / 18.94 fF   15.46 / 15.33 fF   +0.13 fF (0.9 %)
-A1 / B1    37.87 / 37.86 fF   32.34 / 32.26 fF   +0.08 fF (0.2 %)
-G1 / tap   70.56 / 77.45 fF   56.33 / 63.87 fF   -7.54 fF (11.8 %)
-=========  =================  =================  =================
+The mirrored halves carry equal wiring, apart from the crossings at the axis
+and the parts that have no partner: S2 and S1 on G1, and the half-size dummies
+and Ctap on the tap. Of the wiring on E, 14.5 fF goes to vss and 2.3 fF to
+vdda, and of the wiring on P 15.9 fF to vss and 0.9 fF to vdda.
 
-The couplings of the storage nets to the lines that move while they float are
-listed below, in fF, each the sum over all extracted capacitors between the
-two nets. Every coupling of E, F, P and Q to S1, S1B, S2, S2B, vin, G1 and the
-tap must stay at or below 0.2 fF.
+A switch's gate couples to its own drain and source inside its unit (the kit
+PCell with the gate strap and terminal bars of the script). That part belongs
+to the device and is taken from a Magic extraction of the switch units alone,
+each terminal labelled on its own, at the sizes of the device table (S9 of
+2 um). It is given below per pair of core nets.
 
-=====  ===============  ==============  ==============  ==============
-Net    S1, previous     S1, present     G1, present     tap, present
-=====  ===============  ==============  ==============  ==============
-E      2.39             0.04            0.19            0.12
-F      2.23             0.03            0.13            0.16
-P      6.19             0.03            0.06            0.12
-Q      6.26             0.03            0.03            0.07
-=====  ===============  ==============  ==============  ==============
+=====  =========  =========  =========  =========  =========
+Net    eqs        eqsb       azs        azsb       x
+=====  =========  =========  =========  =========  =========
+E, F   0.214 fF   0.105 fF   0.120 fF   0.068 fF   none
+P, Q   none       none       0.059 fF   none       0.058 fF
+=====  =========  =========  =========  =========  =========
 
-In the previous revision the P track in the N2 channel ran beside the S1 track
-for the whole width of the core, and the E track in the P channel ran two
-slots from it, with the empty part of the F slot between them. In the present routing S1B, S2, S2B and vin each couple at most
-0.04 fF to any storage net.
+The couplings of the storage nets to every line that switches while they
+float are listed below in fF, each the sum over all extracted capacitors
+between the two nets less the units' own part above. Lines not shown (xb, s2b)
+couple less than 0.001 fF.
 
-The clocks that switch while the storage nets are still driven, or at the
-strobe, keep the couplings below. Each is equal on both sides of the axis
-within 0.03 fF.
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+Net    x      eqs    eqsb   azs    azsb   s1     s1b    s2
+=====  =====  =====  =====  =====  =====  =====  =====  =====
+E      0.019  0.022  0.016  0.022  0.003  0.013  0.006  0.014
+F      0.019  0.022  0.016  0.022  0.003  0.006  0.016  0.002
+P      0.002  0.000  0.000  0.004  0.000  0.008  0.007  0.000
+Q      0.002  0.000  0.000  0.004  0.000  0.008  0.008  0.000
+=====  =====  =====  =====  =====  =====  =====  =====  =====
 
-=====  =========  =========  =========  =========
-Net    azs        eqs        eqsb       x
-=====  =========  =========  =========  =========
-E, F   0.67 fF    0.93 fF    0.49 fF    0.06 fF
-P, Q   0.93 fF    0.00 fF    0.00 fF    0.98 fF
-=====  =========  =========  =========  =========
-
-The channel was simulated with the extracted core at slow_cold. The
-commands were ``signoff sim signoff/haboc.toml offset --corner slow_cold
---samples 2 -j 2`` and ``signoff sim signoff/haboc.toml delay --corner
-slow_cold``, with ``--schematic`` for the schematic figures. The runs are
-named by their output folders below ``build/layout3``. The results are given
-below.
-
-====================================  ==========  ==========  =================  ==========
-Figure                                Sample 1    Sample 2    Core               Run
-====================================  ==========  ==========  =================  ==========
-Residual offset, fast range           above 10    8.40 mV     extracted,         previous
-                                      mV                      previous revision
-Residual offset, fast range           1.54 mV     5.85 mV     extracted          offset_b
-Residual offset, low-power range      -0.81 mV    0.11 mV     extracted          offset_b
-Residual offset, fast range           0.17 mV     -0.09 mV    schematic          offset_sch
-Residual offset, low-power range      -0.60 mV    -0.74 mV    schematic          offset_sch
-====================================  ==========  ==========  =================  ==========
-
-The raw offset of sample 2 moved from -0.83 mV in the previous revision to
-4.88 mV now, although the devices are the same. A sample number therefore does
-not select the same mismatch in two extractions of different layouts, most
-likely because every extracted unit takes a draw of its own in the order in
-which Magic numbers the devices. The offsets above show the size of the
-residual and not the change of one sample.
-
-The common-mode step that caused the offset is measured directly with the same
-offset deck at vos = 0 (sample 2, fast range), as the mean of the two nodes at
-the end of slot 11 (18.6 ns) and after slot 12 has begun (20.5 ns).
-
-=================  =================  ===============  =========
-Mean of            Previous revision  Present routing  Schematic
-=================  =================  ===============  =========
-E and F, step      -42.0 mV           -10.5 mV         -3.5 mV
-P and Q, step      -50.9 mV           -10.1 mV         -0.8 mV
-A and B, end of    0.835 V            0.638 V          0.603 V
-slot 12
-=================  =================  ===============  =========
-
-The part of the step left in the extracted core comes mostly from the clock
-couplings above and from the drawn junctions of the switches, which the
-schematic does not carry.
-
-The strobe delays of the delay testbench at slow_cold are given below, in the
-order in which the testbench reports its two decisions.
-
-=====================================  ==========  ==========  ==========
-Core                                   First       Second      Run
-=====================================  ==========  ==========  ==========
-Extracted, previous revision           11.37 ns    9.35 ns     previous
-Extracted, present routing             9.40 ns     9.60 ns     delay_b
-Schematic                              8.43 ns     8.88 ns     delay_sch
-=====================================  ==========  ==========  ==========
+The largest is 0.022 fF, from eqs and from azs to E and F. The largest of P
+and Q is 0.008 fF, from s1 and s1b. The inputs couple at most 0.13 fF to a
+storage net (G1 to E). The tap couples 0.09 fF to P through the tab of Ctap,
+which has no partner on the Q side (0.02 fF).
 
 The storage loop of the core alone (``benches/core_loop.sp``, the method of the
 channel's loop testbench with the bias cell replaced by a unit diode fed by a
-current source, and without the restorer) gives the phase margins below. They
-come from the extracted netlist of the run of section 4.
+current source, and without the restorer) gives the phase margins below, from
+the extracted netlist of the run of section 4.
 
 ==========  ===============  ==================  ==========================
 Corner      Fast range       Low-power range     Crossing, fast / low-power
 ==========  ===============  ==================  ==========================
-typical     120.9 deg        117.4 deg           94.1 MHz / 27.7 MHz
-slow_cold   115.0 deg        112.9 deg           39.3 MHz / 15.3 MHz
-fast_hot    110.7 deg        103.1 deg           169.7 MHz / 55.7 MHz
+typical     104.7 deg        105.1 deg           85.0 MHz / 21.0 MHz
+slow_cold   104.7 deg        103.7 deg           62.4 MHz / 15.6 MHz
+fast_hot    106.5 deg        109.8 deg           97.1 MHz / 27.4 MHz
 ==========  ===============  ==================  ==========================
 
-The same testbench on the schematic with the capacitor units, at typical
-(``signoff sim signoff/core.toml core_loop --corner typical --schematic``),
-gives 129.3 deg in the fast range and 127.7 deg in the low-power range, with
-the fast-range crossing at 108.7 MHz and the low-power one at 37.3 MHz.
+The channel's testbenches have not yet been run on this extraction, so the
+residual offset and strobe delay of the drawn core are still to be measured.

@@ -1,0 +1,6 @@
+* haboc_core with no capacitor on q
+.subckt haboc_core e f p q x vss
+Cw0 e x 0.01f
+Cw1 f vss 5f
+Cw2 p vss 5f
+.ends haboc_core
