@@ -3,8 +3,8 @@
 # operating_point.py
 # Gm2 to Gm1 ratio and K in auto-zero
 # ============================================================================
-"""Print (gm34 + gm78)/gm12 and K = (gm34 + gm78)/gm56 in both ranges, and the fast
-range's unit current."""
+"""Print (gm34 + gm78)/gm12 and K = (gm34 + gm78)/(gm56 - gm56x) in both ranges, and
+the fast range's unit current."""
 
 import os
 import re
@@ -22,6 +22,7 @@ CORE = ROOT / "cells" / "haboc_core.spice"
 
 DEVICES = {
     "gm1": "xg1.xm1", "gm2": "xg1.xm2", "gm5": "xg1.xm5", "gm6": "xg1.xm6",
+    "gm5x": "xg1.xm5x", "gm6x": "xg1.xm6x",
     "gm3": "xg2.xm3", "gm4": "xg2.xm4", "gm7": "xg2.xm7", "gm8": "xg2.xm8",
 }
 RANGES = ("fast", "lp")
@@ -84,7 +85,7 @@ def parse(log):
         if re.search(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|no convergence|singular matrix", line):
             raise OperatingPointError(f"ngspice: {line.strip()}")
     values = {}
-    for match in re.finditer(r"^\s*((?:gm\d|tail)_\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+    for match in re.finditer(r"^\s*((?:gm\dx?|tail)_\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
         try:
             values[match[1]] = float(match[2])
         except ValueError as error:
@@ -106,7 +107,11 @@ def ratios(values):
 
         regenerative = pick("gm3") + pick("gm4") + pick("gm7") + pick("gm8")
         found[f"ratio_{name}"] = regenerative / (pick("gm1") + pick("gm2"))
-        found[f"k_{name}"] = regenerative / (pick("gm5") + pick("gm6"))
+        # the cross-coupled loads take their gm off the diodes' differential conductance
+        loads = pick("gm5") + pick("gm6") - pick("gm5x") - pick("gm6x")
+        if loads <= 0:
+            raise OperatingPointError(f"the loads' differential conductance is {loads:.4g} S in the {name} range")
+        found[f"k_{name}"] = regenerative / loads
     return found
 
 

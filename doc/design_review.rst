@@ -13,7 +13,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases
 through it by hand, and the plan was fixed where they showed a fault. A second
 reading of the plan and the specification added four cases (S1 to S4). A review
 of the first cut, which read its netlists and simulated the failing cases, added
-R11 to R14, and the first extracted core added L1. The table
+R11 to R14, and the first extracted core added L1. A review of the drawn core
+added R15 to R17, and the review of the changed core's loads added C1 to C3. The table
 below keeps each finding with its failing case, its severity, the fix or the
 reason for none, and the testbench or run that covers it. A finding is open where
 its fix or its run is not in place yet.
@@ -198,3 +199,63 @@ its fix or its run is not in place yet.
        of a planted offset that survives auto-zero from 0.10 on the schematic
        to 0.26 (note on gate lines beside the floating nodes). Open.
      - offset and decide on the extracted core.
+   * - R15
+     - The residual keeps a share beta of each sample's stored offset: common-mode
+       steps on the floating nodes E, F, P and Q between slot 11 and the strobe
+       reach A and B through M7 M8 (about K times), and the diode loads, unequal
+       by the stored offset, make them differential. beta was 0.10 to 0.28 on the
+       schematic and 0.26 extracted. In the extraction x coupled 0.98 fF to P and
+       Q, eqs 0.93 fF to E and F, azs 0.93 and 0.67 fF. Residual offset 5.65 and
+       8.94 mV (fast) and 4.08 and 7.11 mV (low-power) at typical and slow_cold,
+       extracted.
+     - blocks offset_residual_fast and _lp
+     - Cross-coupled PMOS loads beside the diode loads give A and B a large
+       common-mode and a small differential conductance; M7 M8 shrink to 2.5 um,
+       so the common-mode gain from E F to A B falls from about 3 to 0.15; C1 C2
+       at 0.25 pF for slot 11, with 0.15 pF holding P and Q; switching lines
+       rerouted away from E, F, P and Q (largest coupling 0.022 fF). beta on the
+       nominal schematic core: 0.002 and 0.012 (typical, fast and low-power),
+       -0.011 and 0.032 (slow_cold). Record "Residual offset, fast range",
+       section 11; the offset budget; note "Core layout".
+     - offset at typical and slow_cold over 40 samples on the extracted core;
+       floating_coupling in signoff/core.toml; the offset testbench prints the
+       common-mode step of E and F beside E - F.
+   * - R16
+     - supply_step found each trip point to 0.2 mV and read 1.9977 mV against
+       2 mV; at 0.02 mV it gave 2.0151 mV (slow_cold, fast range, code 0).
+     - the row is missed
+     - Trip points to 0.02 mV in supply_step (and in the offset testbench).
+       Record "Supply step".
+     - supply_step at every corner.
+   * - R17
+     - decide at ss, 1.32 V, -40 C with wcs passives stopped with a time step too
+       small at vdda, which was fed through 0.5 ohm from an ideal source with no
+       capacitance.
+     - a corner the specification allows could not be simulated
+     - Every channel testbench feeds vdda and vddd through 2 ohm and 1 nH, and the
+       channel carries its own damped decoupling (haboc_decap). Note "Stiff
+       supply node".
+     - decide at that crossing (make crossings, document "Corner crossings").
+   * - C1
+     - With the changed loads the regeneration is slower: at slow_cold, fast
+       range, +1 mV after -250 mV at code 63, A - B took 10.35 ns from the strobe
+       to 300 mV against 6.22 ns before (schematic), because gm3 + gm7 fell from
+       701 to 443 uS and the cross pair's gates load A and B.
+     - risks decide_1mv at slow_cold on the extracted core and the delay margin
+     - See the record "Residual offset, fast range", section 12.
+     - decide at slow_cold on the extracted core.
+   * - C2
+     - During a 50 mV supply step down at the strobe (slow_cold, code 63), M1's
+       VDS at 0.90 V common mode falls to 0.081 V against a saturation voltage of
+       0.111 V, because the changed loads drop 28 mV more; A - B reaches 300 mV
+       only 18.4 ns after the strobe.
+     - risks supply_step at slow_cold, code 63
+     - See the record "Supply step".
+     - supply_step at slow_cold, code 63, both signs and both step times.
+   * - C3
+     - The headroom rule for M1 at 0.90 V (R12) now fails by up to 36 mV more
+       than before at ss and ff, 105 C, 1.03 V.
+     - minor, crossings outside CI
+     - Listed with the headroom record; wider loads that restore it slow the
+       regeneration too much (record "Residual offset, fast range", attempt 24w).
+     - make tables.

@@ -20,9 +20,10 @@ except ImportError:  # the PCell pass runs under the kit's KLayout Python
 # Device table, from cells/haboc_*.spice
 # ----------------------------------------------------------------------------
 
-# W and ng are totals as in the schematic; a device of several units is split
-# evenly, and every unit keeps the finger width W/ng. The drain takes the bar at
-# the lower end of the fingers in the N rows.
+# W and ng are totals as in the schematic. A device of several units is split
+# evenly, or by the finger counts given as units, and every unit keeps the
+# finger width W/ng. The drain takes the bar at the lower end of the fingers in
+# the N rows.
 #   name    kind    w      l     ng units  drain   gate    source
 DEVICES = [
     ("S1N",  "nmos",  1.0, 0.13,  1, 1, "tap",   "s1",    "g1"),
@@ -37,12 +38,12 @@ DEVICES = [
     ("M6",   "pmos", 10.0, 0.25,  2, 2, "b",     "b",     "vdda"),
     ("M5X",  "pmos",  7.0, 0.25,  2, 2, "a",     "b",     "vdda"),
     ("M6X",  "pmos",  7.0, 0.25,  2, 2, "b",     "a",     "vdda"),
-    ("MT1",  "nmos", 32.0, 1.00,  8, 2, "t1",    "nbias", "vss"),
-    ("M3",   "nmos", 24.0, 0.50,  4, 4, "a",     "e",     "t2"),
-    ("M4",   "nmos", 24.0, 0.50,  4, 4, "b",     "f",     "t2"),
-    ("M7",   "pmos",  2.5, 0.25,  1, 1, "a",     "e",     "vdda"),
-    ("M8",   "pmos",  2.5, 0.25,  1, 1, "b",     "f",     "vdda"),
-    ("MT2",  "nmos", 24.0, 1.00,  6, 2, "t2",    "nbias", "vss"),
+    ("MT1",  "nmos", 24.0, 1.00,  6, 2, "t1",    "nbias", "vss"),
+    ("M3",   "nmos", 24.0, 0.35,  4, 4, "a",     "e",     "t2"),
+    ("M4",   "nmos", 24.0, 0.35,  4, 4, "b",     "f",     "t2"),
+    ("M7",   "pmos",  4.0, 0.25,  1, 1, "a",     "e",     "vdda"),
+    ("M8",   "pmos",  4.0, 0.25,  1, 1, "b",     "f",     "vdda"),
+    ("MT2",  "nmos", 28.0, 1.00,  7, (4, 3), "t2",    "nbias", "vss"),
     ("M9A",  "nmos", 24.0, 0.50,  4, 4, "vdda",  "a",     "a1"),
     ("M9B",  "nmos", 24.0, 0.50,  4, 4, "vdda",  "b",     "b1"),
     ("MSA",  "nmos", 16.0, 1.00,  4, 1, "a1",    "nbias", "vss"),
@@ -308,10 +309,11 @@ class CapUnit:
 def split_devices():
     units = {}
     for name, kind, w, l, ng, count, drain, gate, source in DEVICES:
-        if ng % count:
+        fingers = count if isinstance(count, tuple) else (ng // count,) * count
+        if sum(fingers) != ng:
             raise SystemExit(f"haboc_core: {name} ng={ng} does not split into {count} units")
-        for k in range(count):
-            units[f"{name}.{k}"] = Unit(f"{name}_{k}", kind, w / count, l, ng // count,
+        for k, part in enumerate(fingers):
+            units[f"{name}.{k}"] = Unit(f"{name}_{k}", kind, w * part / ng, l, part,
                                         drain, gate, source)
     for name, w, l, top, bottom in CAPACITORS:
         units[f"{name}.0"] = CapUnit(f"{name}_0", w, l, top, bottom)
@@ -757,6 +759,8 @@ def build(out_path, work):
     jumper_nets = [n for n in jumper_nets if sum(n in s for s in core.channels.values()) > 1]
     jumper_nets = [n for n in jumper_nets if n not in QUIET]
     edge = max(half1, half2, half3) + rim + RING_WIDTH / 2 + 2.0
+    # The tab of the tap runs 0.55 um inside the vss jumper, whatever the rows' width.
+    edge = max(edge, -(hold_x + hold.w - CAP_HOLD_TAB) + 0.55)
     jumpers = {n: edge + k * JUMPER_PITCH for k, n in enumerate(jumper_nets)}
 
     # E and P rise from the N1 channel to the capacitor channel on Metal5, inside

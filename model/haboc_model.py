@@ -15,7 +15,7 @@ RANGES = ("fast", "lp")
 # ----------------------------------------------------------------------------
 
 # Every parameter is written by the model testbench from block runs at one corner.
-RANGE_KEYS = ("gm1", "gm2", "gm3", "gm4", "gm5", "gm6", "gm7", "gm8", "a", "a1", "noise_out")
+RANGE_KEYS = ("gm1", "gm2", "gm3", "gm4", "gm5", "gm6", "gm5x", "gm6x", "gm7", "gm8", "a", "a1", "noise_out")
 POSITIVE = ("temperature_k", "storage_c", "load_c", "v_restorer", "t_restorer", "t_latch", "deadline")
 SIGNED = ("t0", "regeneration_turn", "ef_eq_opening", "cross_charge", "ef_changeover", "tap_error",
           "ab_common_step", "common_conversion")
@@ -79,8 +79,12 @@ def gm34_78(stage):
     return stage["gm3"] + stage["gm4"] + stage["gm7"] + stage["gm8"]
 
 
-def gm56(stage):
-    return stage["gm5"] + stage["gm6"]
+def gd56(stage):
+    """gm56 less the cross-coupled loads: the differential conductance on A and B."""
+    conductance = stage["gm5"] + stage["gm6"] - stage["gm5x"] - stage["gm6x"]
+    if conductance <= 0:
+        raise ModelError(f"the loads' differential conductance is {conductance:.4g} S, so A and B latch")
+    return conductance
 
 
 def gm_ratio(stage):
@@ -89,8 +93,8 @@ def gm_ratio(stage):
 
 
 def loop_gain(stage):
-    """K = (gm34 + gm78)/gm56."""
-    return gm34_78(stage) / gm56(stage)
+    """K = (gm34 + gm78)/gd56."""
+    return gm34_78(stage) / gd56(stage)
 
 
 def loop_excess(stage):
@@ -102,8 +106,8 @@ def loop_excess(stage):
 
 
 def loop_referral(stage):
-    """(aK - 1)/(a gm12/gm56): an error on E - F while S9 S10 still close the loop."""
-    return loop_excess(stage) / (stage["a"] * gm12(stage) / gm56(stage))
+    """(aK - 1)/(a gm12/gd56): an error on E - F while S9 S10 still close the loop."""
+    return loop_excess(stage) / (stage["a"] * gm12(stage) / gd56(stage))
 
 
 # ----------------------------------------------------------------------------
@@ -165,15 +169,15 @@ def residual_offset(parameters):
 # ----------------------------------------------------------------------------
 
 def regeneration_tau(parameters):
-    """tau = C_A/(gm56 (aK - 1))."""
+    """tau = C_A/(gd56 (aK - 1))."""
     stage = parameters["fast"]
-    return parameters["load_c"] / (gm56(stage) * loop_excess(stage))
+    return parameters["load_c"] / (gd56(stage) * loop_excess(stage))
 
 
 def load_capacitance(parameters, tau):
     """C_A that gives a measured tau, the inverse of regeneration_tau."""
     stage = parameters["fast"]
-    return tau * gm56(stage) * loop_excess(stage)
+    return tau * gd56(stage) * loop_excess(stage)
 
 
 def regeneration_time(parameters, overdrive):

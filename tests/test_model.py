@@ -89,6 +89,19 @@ def test_ratios(known):
     assert model.loop_referral(known["lp"]) == pytest.approx(0.25)
 
 
+def test_cross_coupled_loads_raise_the_loop_gain(known):
+    known["fast"]["gm5x"] = known["fast"]["gm6x"] = 1.25e-4
+    assert model.loop_gain(known["fast"]) == pytest.approx(8.0)
+    known["fast"]["gm6x"] = 1.5e-4
+    assert model.loop_gain(known["fast"]) == pytest.approx(16.0)
+
+
+def test_latched_loads_fail(known):
+    known["fast"]["gm5x"] = known["fast"]["gm6x"] = 1.5e-4
+    with pytest.raises(model.ModelError, match="latch"):
+        model.loop_gain(known["fast"])
+
+
 def test_no_regeneration_fails(known):
     known["fast"]["a"] = 0.2
     with pytest.raises(model.ModelError, match="does not regenerate"):
@@ -163,6 +176,7 @@ def test_roles_from_a_two_level_core():
     roles = bench.core_roles(devices)
     assert roles == {"gm1": ["xcore.xg1.xm1"], "gm2": ["xcore.xg1.xm2"], "gm3": ["xcore.xm3"],
                      "gm4": ["xcore.xm4"], "gm5": ["xcore.xg1.xm5"], "gm6": ["xcore.xg1.xm6"],
+                     "gm5x": ["xcore.xg1.xm5x"], "gm6x": ["xcore.xg1.xm6x"],
                      "gm7": ["xcore.xm7"], "gm8": ["xcore.xm8"]}
     assert ("xcore.xg1.xmt", "sg13_lv_nmos", ["xg1.t1", "nbias", "vss", "vss"]) in devices
     assert bench.storage_units(devices) == {"c1": ["xcore.xc1a", "xcore.xc1b"], "c2": ["xcore.xc2a", "xcore.xc2b"]}

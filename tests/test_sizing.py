@@ -140,6 +140,7 @@ CELL_LINES = {
     "haboc_gm1": "\n".join([
         "XM1 a  g1 t1 vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.6u ps=17.2u $ pair",
         "XM5 a a vdda vdda sg13_lv_pmos w=10u l=0.25u ng=2 ad=1.4p as=2.9p pd=10.6u ps=21.2u $ load",
+        "XM5X a b vdda vdda sg13_lv_pmos w=6u l=0.25u ng=2 ad=0.9p as=1.7p pd=6.6u ps=13.2u $ cross load",
         "XMT1 t1 nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 ad=2.3p as=2.9p pd=20u ps=26u $ tail",
     ]),
     "haboc_gm2": "\n".join([
@@ -166,7 +167,8 @@ def test_sizes_come_from_the_cells(tmp_path):
     size = headroom.sizes(write_cells(tmp_path))
     assert size["m1"] == (8.0, 0.13, 4.0)
     assert size["m3"] == (24.0, 0.5, 2.0)
-    assert size["m5"] == (10.0, 0.25)
+    # M5X shares M5's gate voltage in auto-zero, so the two count as one load
+    assert size["m5"] == (16.0, 0.25)
     assert size["m7"] == (20.0, 0.25)
     assert size["m9"] == (24.0, 0.5, 3)
 
@@ -238,7 +240,7 @@ def test_worse_current_and_lower_supply_are_kept(tmp_path, monkeypatch, worse_lo
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import operating_point  # noqa: E402
 
-GM = {"gm1": 300e-6, "gm2": 310e-6, "gm5": 100e-6, "gm6": 120e-6,
+GM = {"gm1": 300e-6, "gm2": 310e-6, "gm5": 100e-6, "gm6": 120e-6, "gm5x": 60e-6, "gm6x": 70e-6,
       "gm3": 200e-6, "gm4": 220e-6, "gm7": 340e-6, "gm8": 360e-6}
 
 
@@ -254,14 +256,20 @@ def test_ratio_and_k_known_answer():
     regenerative = 200e-6 + 220e-6 + 340e-6 + 360e-6
     for name in operating_point.RANGES:
         assert found[f"ratio_{name}"] == pytest.approx(regenerative / 610e-6)
-        assert found[f"k_{name}"] == pytest.approx(regenerative / 220e-6)
+        assert found[f"k_{name}"] == pytest.approx(regenerative / 90e-6)
 
 
 def test_ranges_are_kept_apart():
     text = op_log(GM).replace("gm5_lp = 1.0000000000e-04", "gm5_lp = 2.0000000000e-04")
     found = operating_point.ratios(operating_point.parse(text))
-    assert found["k_fast"] == pytest.approx(1120e-6 / 220e-6)
-    assert found["k_lp"] == pytest.approx(1120e-6 / 320e-6)
+    assert found["k_fast"] == pytest.approx(1120e-6 / 90e-6)
+    assert found["k_lp"] == pytest.approx(1120e-6 / 190e-6)
+
+
+def test_latched_loads_fail():
+    values = dict(GM, gm5x=100e-6, gm6x=120e-6)
+    with pytest.raises(operating_point.OperatingPointError, match="differential conductance"):
+        operating_point.ratios(operating_point.parse(op_log(values)))
 
 
 def test_missing_value_fails():

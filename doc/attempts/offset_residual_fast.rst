@@ -582,3 +582,124 @@ each with its cost in this topology:
   can add it, and that is a change of Gm1's topology.
 
 None of these has been built.
+
+11 Loads that ignore the common mode (attempts 21 to 24)
+--------------------------------------------------------
+
+Section 10 leaves two shares of the stored offset. In both ranges a common-mode
+step on E and F between slot 11 and the strobe reaches A and B through M7 M8,
+and the diode loads, unequal by the stored offset, make it differential. In the
+fast range the storage plates also swing by about twice the stored state when
+S9 S10 close in slot 11, and charge C1 C2 through the followers, the switches
+and EQ with a time constant of 1 to 1.5 ns at typical (3 to 4 ns at
+slow_cold), so a part of the swing is still missing when EQ opens. A trace of
+the first candidate below (typical, fast range, planted +-10 mV, vin at the
+tap) shows P - Q still 0.65 mV short of its final value at the end of slot
+11, and E - F taking 0.5 to 0.8 mV of it once EQ has opened, which M3 M4 then
+raise to 2.2 mV of A - B at the strobe.
+
+Every candidate was run as in section 10: nominal schematic core, a source of
++10 and -10 mV in series with M2's gate in a scratch copy, and the offset
+testbench's own deck and search at typical and slow_cold, both ranges (hand
+runs of 2026-12-26, scratch folders outside the repository; the tool
+``sizing/offset_budget.py`` repeats the method). beta is the change of the
+trip point over the 20 mV between the two runs, and the mean is the average
+of the two trip points, which a late decision towards 1 pushes up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Core
+     - beta fast, typical / slow_cold
+     - beta low-power, typical / slow_cold
+     - Mean fast at slow_cold, mV
+   * - before
+     - core of sections 9 and 10
+     - 0.194 / -0.019
+     - 0.104 / 0.279
+     - -0.42
+   * - 21a
+     - M7 M8 split into a fixed-bias PMOS source and a 3 um push-pull part,
+       bias from a quarter-unit sink
+     - 0.168 / 0.352
+     - 0.041 / 0.393
+     - +4.18
+   * - 21b
+     - as 21a, fixed source biased from the followers' current through a PMOS
+       diode, Gm2 tail 6 units, followers 3 units, C1 C2 at 0.25 pF
+     - 0.080 / 0.101
+     - 0.083 / 0.227
+     - +1.21
+   * - 22
+     - 21b with 0.1 pF from P and Q to vss
+     - 0.079 / 0.401
+     - 0.011 / 0.384
+     - +4.98
+   * - 23a
+     - cross-coupled PMOS loads beside the diode loads (M5 10 um, M5X 6 um),
+       M7 M8 at 8 um, C1 C2 0.5 pF, 0.1 pF on P and Q
+     - 0.219 / 0.325
+     - 0.021 / 0.068
+     - +0.13
+   * - 23b
+     - 23a with C1 C2 at 0.25 pF
+     - 0.049 / 0.043
+     - 0.021 / 0.078
+     - +0.32
+   * - 23c
+     - 23b without the capacitors on P and Q
+     - 0.025 / -0.075
+     - 0.071 / 0.119
+     - -0.09
+   * - 23d
+     - 23b with 0.3 pF on P and Q
+     - 0.188 / 0.308
+     - 0.015 / 0.058
+     - +1.50
+   * - 23e
+     - 23b with S9 S10 at 2 um
+     - 0.019 / -0.039
+     - 0.042 / 0.104
+     - +0.16
+   * - 23f
+     - 23e with M7 M8 at 4 um and M5X at 7 um
+     - 0.008 / -0.007
+     - 0.027 / 0.055
+     - +0.22
+   * - 24
+     - 23f with M7 M8 at 2.5 um, 0.15 pF on P and Q, Gm2 tail 6 units and the
+       low-power bank at 1.0 times the reference (design)
+     - 0.002 / -0.011
+     - 0.012 / 0.032
+     - +0.14
+   * - 24w
+     - 24 with every load twice as wide, for headroom
+     - 0.025 / 0.168
+     - 0.010 / 0.143
+     - +3.30
+
+The fixed-bias source of attempt 21 lowers the common-mode gain from E F to A
+B, but it takes the load current from the diodes, so the loads that remain
+are unequal by a larger share of their current and convert what common mode
+is left more strongly. Its bias either did not track the tails over both
+ranges (21a) or, fed by the followers, closed a common-mode loop through the
+followers' charging current that rang through slot 11 in the low-power range
+(21b and variants, not listed). Its regeneration was also slow at slow_cold,
+where most decisions near the trip point came after the end of slot 14.
+
+The cross-coupled loads of attempt 23 give A and B the diodes' conductance
+less the cross pair's differentially and the sum in common mode, so a
+common-mode step on A and B is small and the stored offset current no longer
+decides how it divides. Their ratios follow the corners, because every load
+and M7 M8 are PMOS of one length at one gate voltage in auto-zero. C1 C2 at
+0.25 pF halve the slot-11 time constant. The capacitors on P and Q hold the
+plates against the charge of S9 S10 while they are open, but they also load
+the plates in slot 11, so 0.3 pF (23d) undoes the gain of the smaller C1 C2.
+Attempt 24 is the design: it keeps K = (gm34 + gm78)/(gm56 - gm56x) at 5.6
+(fast) and 4.6 (low-power) at typical and 5.2 and 4.0 at slow_cold, with a
+common-mode gain from E F to A B of 0.15 (operating point of the schematic in
+auto-zero), and beta within 0.032 at both corners and ranges. Twice as wide
+loads (24w) would restore the 28 mV of headroom at A that the cross pair's
+higher current density costs, but slow the regeneration so much that most
+decisions at slow_cold come late, so they were not taken (record "Headroom").

@@ -154,3 +154,18 @@ unbalanced by the stored offset, turn into a differential error. Half-size
 dummies on E and F bring the low-power share to 0.016 at typical and -0.05 at
 slow_cold, but leave -0.21 in the fast range at slow_cold, so they were not
 built.
+
+Loads that ignore the common mode
+---------------------------------
+
+The low-power residual kept 0.10 (typical) to 0.28 (slow_cold) of each
+sample's stored offset, through the common-mode step of E and F between slot
+11 and the strobe, which M7 M8 carried onto A and B and the unequal diode
+loads made differential (record "Residual offset, fast range", section 10).
+The candidates of that record's section 11 were run in both ranges. The
+design (its attempt 24: cross-coupled loads beside the diode loads, M7 M8 at
+2.5 um, C1 C2 at 0.25 pF with 0.15 pF on P and Q) leaves a share of 0.012 at
+typical and 0.032 at slow_cold on the nominal schematic core with a planted
+offset. The low-power bank now runs at 1.0 times the reference mirror, so the
+tails copy about 0.66 uA a unit, which pays for the two units added to Gm2's
+tail within the 20 uA limit.

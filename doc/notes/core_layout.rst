@@ -6,7 +6,10 @@ into ``build/layout/haboc_core.gds``. Every transistor and capacitor is a kit
 PCell (SG13_dev nmos, pmos, cmim), generated one at a time by the kit's KLayout
 Python and placed with gdstk. The device table at the top of the script holds
 the W, L, ng and unit count of every device as in ``cells/``, so a resize is an
-edit of that table.
+edit of that table. A device whose fingers do not split evenly gives the finger
+count of each unit instead. The tails MT1 and MT2 have six and seven fingers of
+4 um at L = 1 um, M3 M4 have four fingers of 6 um at L = 0.35 um, and M7 M8 one
+finger of 4 um at L = 0.25 um.
 
 The two halves of the comparator are drawn as mirror images about a vertical
 axis. A device of one half faces its partner of the other half at the mirrored
@@ -39,10 +42,14 @@ Capacitors         C1 and C2 units in a 2 x 2 array on the axis, CP left of it
 =================  ==============================================================
 
 The half-size dummies of S1 (D1N and D1P) take the place of S1's partners in
-the right half. S2 has no partner. The followers' drains and every load source
-are on vdda, so the P channel lies directly above the N2 channel and no bias
-row stands between them. The width is set by the capacitor row, where Ctap
-(31.6 um) stands left of the plate holds.
+the right half. S2 has no partner. MT2 has seven fingers, so its left unit
+holds four and its right unit three, and the tail is the one place in the rows
+where the halves are not mirror images. The followers' drains and every load
+source are on vdda, so the P channel lies directly above the N2 channel and no
+bias row stands between them. The width is set by the capacitor row, where Ctap
+(31.6 um) stands left of the plate holds. The edge jumpers are placed at
+least 0.55 um outside the tab of the tap (section 2), because that tab is set
+by the capacitor row and not by the rows of transistors.
 
 2 Routing
 ---------
@@ -130,7 +137,8 @@ M7 M8           one unit each side, next to the loads, dummy      mirrored pair
 C1 C2           2 x 2 array, C1A C2A over C2B C1B                 common, on the axis
 CP CQ           one unit each side of the array (capacitors)      mirrored pair
 EQ              one unit each side of the axis                    split evenly
-MT1 MT2         one unit each side of the axis (N1)               on the axis
+MT1             one unit of 3 fingers each side of the axis (N1)  on the axis
+MT2             4 fingers left of the axis, 3 right of it (N1)    off the axis, to the left
 ==============  ================================================  ==========================
 
 In every group the mirror image of an A unit is a B unit, so the wiring of the
@@ -142,7 +150,9 @@ gradient along the row changes gm5 and gm5x together and the difference
 gm5 - gm5x, which sets the differential gain of Gm1, much less. The
 width-weighted offset of the load of A is (10 um - 7 um) x 1.41 um, against
 (10 um + 7 um) x 2.82 um for the order M5 M6X M6 M5X. M7 M8 have a single
-finger of 2.5 um, so they stand as a mirrored pair beside the loads.
+finger of 4 um, so they stand as a mirrored pair beside the loads. The tails
+feed the common nodes T1 and T2, where a centroid off the axis moves both
+halves alike.
 
 The storage capacitors are split into units of 9.15 um by 9.15 um (0.125 pF)
 for the array, and CP CQ are single units of 10 um (0.15 pF). The schematic
@@ -161,15 +171,15 @@ was SIGNOFF PASS.
 =======================  ===========================================  ======================================  ========
 Check                    Command                                      Result                                  Time
 =======================  ===========================================  ======================================  ========
-Kit DRC                  ``signoff run signoff/core.toml``, drc       no violation (density and antennas      14 s
+Kit DRC                  ``signoff run signoff/core.toml``, drc       no violation (density and antennas      8 s
                                                                       not run by signoff on this cell)
-LVS, Magic and netgen    ``signoff run signoff/core.toml``, lvs       layout matches the schematic            3 s
+LVS, Magic and netgen    ``signoff run signoff/core.toml``, lvs       layout matches the schematic            1 s
 Kit LVS, KLayout deep    ``make layout-lvs``                          netlists match                          9 s
 LU.b and wide metal      ``make layout-rules``                        0 violations                            2 s
-Spec rows                ``signoff run signoff/core.toml``, spec      core_loop_pm 103.7 deg (at least 45),   7 s
+Spec rows                ``signoff run signoff/core.toml``, spec      core_loop_pm 100.4 deg (at least 45),   3 s
                                                                       floating_coupling 0.0224 fF (at most
                                                                       0.1)
-Planted fault            ``caps_swapped`` in ``signoff/core.toml``    caught by ``lvs:haboc_core``            4 s
+Planted fault            ``caps_swapped`` in ``signoff/core.toml``    caught by ``lvs:haboc_core``            2 s
 =======================  ===========================================  ======================================  ========
 
 The kit's LVS reader takes MOS and MIM devices as M and C elements and reads an
@@ -215,18 +225,44 @@ over every extracted capacitor of the net.
 =========  =================  =================
 Pair       Wiring             Difference
 =========  =================  =================
-A / B      68.20 / 68.04 fF   +0.16 fF (0.2 %)
-E / F      48.13 / 48.10 fF   +0.03 fF (0.1 %)
-P / Q      30.56 / 30.52 fF   +0.03 fF (0.1 %)
+A / B      69.06 / 68.89 fF   +0.16 fF (0.2 %)
+E / F      47.62 / 47.59 fF   +0.03 fF (0.1 %)
+P / Q      30.56 / 30.53 fF   +0.03 fF (0.1 %)
 SA / SB    13.19 / 13.04 fF   +0.14 fF (1.1 %)
-A1 / B1    32.69 / 32.59 fF   +0.10 fF (0.3 %)
-G1 / tap   60.37 / 68.22 fF   -7.85 fF (11.5 %)
+A1 / B1    32.75 / 32.65 fF   +0.10 fF (0.3 %)
+G1 / tap   60.41 / 68.27 fF   -7.86 fF (11.5 %)
 =========  =================  =================
 
 The mirrored halves carry equal wiring, apart from the crossings at the axis
 and the parts that have no partner: S2 and S1 on G1, and the half-size dummies
-and Ctap on the tap. Of the wiring on E, 14.5 fF goes to vss and 2.3 fF to
-vdda, and of the wiring on P 15.9 fF to vss and 0.9 fF to vdda.
+and Ctap on the tap. Of the wiring on E, 14.1 fF goes to vss and 2.3 fF to
+vdda, and of the wiring on P 15.9 fF to vss and 0.9 fF to vdda. A takes
+14.9 fF to vss and 13.7 fF to vdda.
+
+The partners move in opposite directions during regeneration, so a coupling
+between them loads each net with twice its value. The couplings between
+partner nets are listed below, for the device table before the resize of the
+tails, M3 M4 and M7 M8 (extraction by ``signoff extract``) and for the present
+one (the run of section 4). E to P and F to Q lie in parallel with C1 and C2
+and are left out.
+
+==========  ===========  ===========
+Nets        Before       Present
+==========  ===========  ===========
+A, B        13.02 fF     12.97 fF
+E, F        15.94 fF     15.93 fF
+A1, B1      6.43 fF      6.43 fF
+P, Q        4.79 fF      4.79 fF
+E, Q        1.50 fF      1.50 fF
+F, P        1.51 fF      1.51 fF
+A, E        3.77 fF      3.81 fF
+==========  ===========  ===========
+
+Part of each comes from the pairs that take two adjacent slots in a channel
+(A B in the N1, N2 and P channels, E F in the N1 and capacitor channels, A1 B1
+in the N2 channel, and Q next to E in the capacitor channel). The rest comes
+from the devices and drops of the matched arrays and of EQ, and from the
+storage array, where each plate faces a plate of the other side.
 
 A switch's gate couples to its own drain and source inside its unit (the kit
 PCell with the gate strap and terminal bars of the script). That part belongs
@@ -268,9 +304,9 @@ the extracted netlist of the run of section 4.
 ==========  ===============  ==================  ==========================
 Corner      Fast range       Low-power range     Crossing, fast / low-power
 ==========  ===============  ==================  ==========================
-typical     104.7 deg        105.1 deg           85.0 MHz / 21.0 MHz
-slow_cold   104.7 deg        103.7 deg           62.4 MHz / 15.6 MHz
-fast_hot    106.5 deg        109.8 deg           97.1 MHz / 27.4 MHz
+typical     102.8 deg        102.2 deg           113.6 MHz / 27.2 MHz
+slow_cold   104.3 deg        100.4 deg           74.8 MHz / 19.5 MHz
+fast_hot    102.7 deg        104.2 deg           134.9 MHz / 36.7 MHz
 ==========  ===============  ==================  ==========================
 
 The channel's testbenches have not yet been run on this extraction, so the

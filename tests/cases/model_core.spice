@@ -5,6 +5,8 @@ XM1 a g1 t1 vss sg13_lv_nmos w=8u l=0.5u ng=2
 XM2 b g2 t1 vss sg13_lv_nmos w=8u l=0.5u ng=2
 XM5 a a vdda vdda sg13_lv_pmos w=8u l=0.25u ng=2
 XM6 b b vdda vdda sg13_lv_pmos w=8u l=0.25u ng=2
+XM5X a b vdda vdda sg13_lv_pmos w=6u l=0.25u ng=2
+XM6X b a vdda vdda sg13_lv_pmos w=6u l=0.25u ng=2
 XMT t1 nbias vss vss sg13_lv_nmos w=32u l=1u ng=8
 .ends core_gm1
 
