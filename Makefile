@@ -115,3 +115,19 @@ crossings: rtl
 .PHONY: model-records
 model-records:
 	$(PYTHON) model/records.py --out build/model_records
+
+# ----------------------------------------------------------------------------
+# Offset budget, outside CI
+# ----------------------------------------------------------------------------
+
+# Planted sources on each matched pair of the nominal schematic core
+BUDGET_CELLS ?= cells
+
+.PHONY: offset-budget
+offset-budget:
+	rm -rf build/offset_budget && mkdir -p build/offset_budget
+	for corner in typical slow_cold; do \
+		$(SIGNOFF) sim signoff/haboc.toml offset --corner $$corner --schematic --samples 0 -j 1 \
+			--out build/offset_budget/base_$$corner || exit 1; done
+	$(PYTHON) sizing/offset_budget.py --cells $(BUDGET_CELLS) --base 'build/offset_budget/base_{corner}' \
+		--out build/offset_budget -j 2

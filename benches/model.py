@@ -29,7 +29,7 @@ REGENERATION_V = 2e-3
 FIT_START = 3.0
 LINEAR_SPAN = (6e-3, 30e-3)
 PAIRS = 4
-KICK_A = 4e-6
+KICK_A = 30e-6
 KICK_MIN_V = 5e-3
 PARAMETER_FILE = "model_parameters.json"
 
@@ -52,6 +52,8 @@ ROLES = {
     "gm4": ("sg13_lv_nmos", "f", ("b",)),
     "gm5": ("sg13_lv_pmos", "a", ("a", "vdda")),
     "gm6": ("sg13_lv_pmos", "b", ("b", "vdda")),
+    "gm5x": ("sg13_lv_pmos", "b", ("a", "vdda")),
+    "gm6x": ("sg13_lv_pmos", "a", ("b", "vdda")),
     "gm7": ("sg13_lv_pmos", "e", ("a", "vdda")),
     "gm8": ("sg13_lv_pmos", "f", ("b", "vdda")),
 }
@@ -171,8 +173,14 @@ TRAN_DECK = """HABOC model, core transients
 .include "{netlist}"
 
 .param lowpower=0 slot={slot} edge=50p
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
+Vdda vdda_src 0 {{vdd}}
+Rdda vdda_src vdda_pad 2
+Cdda vdda_pad 0 10p
+Ldda vdda_pad vdda 1n
+Vddd vddd_src 0 {{vdd}}
+Rddd vddd_src vddd_pad 2
+Cddd vddd_pad 0 10p
+Lddd vddd_pad vddd 1n
 
 * ----------------------------------------------------------------------------
 * Sequencer outputs from slot 9
@@ -203,6 +211,7 @@ XBIAS vdda 0 fasts fastsb nbias haboc_bias
 XCORE vin tap a b a b a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb eqs eqsb vdda 0 haboc_core
 XREST a b rens sn rn vdda 0 haboc_restorer
 XLAT  sn rn dout vddd 0 haboc_srlatch
+XDEC  vdda vddd 0 haboc_decap
 Cdout dout 0 50f
 
 * Common-mode kick on E and F, 1 ns after slot 12 starts. Its current is zero except in
@@ -494,8 +503,14 @@ RESTORER_DECK = """HABOC model, restorer levels
 .include "{header}"
 .include "{netlist}"
 
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
+Vdda vdda_src 0 {{vdd}}
+Rdda vdda_src vdda_pad 2
+Cdda vdda_pad 0 10p
+Ldda vdda_pad vdda 1n
+Vddd vddd_src 0 {{vdd}}
+Rddd vddd_src vddd_pad 2
+Cddd vddd_pad 0 10p
+Lddd vddd_pad vddd 1n
 Vren ren  0 {{vdd}}
 
 * A and B about the common mode of the strobe in the zero-input run
@@ -506,6 +521,7 @@ Bb b 0 v = v(cm) - v(diff)/2
 
 XREST a b ren sn rn vdda 0 haboc_restorer
 XLAT  sn rn dout vddd 0 haboc_srlatch
+XDEC  vdda vddd 0 haboc_decap
 
 .options method=gear reltol=1e-4
 
@@ -573,8 +589,14 @@ NOISE_DECK = """HABOC model, slot-12 noise and gains
 .include "{header}"
 .include "{netlist}"
 
-Vdda   vdda  0 {{vdd}}
-Vddd   vddd  0 {{vdd}}
+Vdda vdda_src 0 {{vdd}}
+Rdda vdda_src vdda_pad 2 noisy=0
+Cdda vdda_pad 0 10p
+Ldda vdda_pad vdda 1n
+Vddd vddd_src 0 {{vdd}}
+Rddd vddd_src vddd_pad 2 noisy=0
+Cddd vddd_pad 0 10p
+Lddd vddd_pad vddd 1n
 Vfast  fast  0 {{vdd}}
 Vfastb fastb 0 0
 
@@ -608,6 +630,7 @@ XBIAS vdda 0 fast fastb nbias haboc_bias
 XCORE vin tap a b a b a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb eqs eqsb vdda 0 haboc_core
 XREST a b ren sn rn vdda 0 haboc_restorer
 XLAT  sn rn dout vddd 0 haboc_srlatch
+XDEC  vdda vddd 0 haboc_decap
 
 * E, F, P and Q float in slot 12. 10 Mohm to their levels at the strobe of the zero-input
 * run holds that operating point against the gate leakage of M3 and M7, which moved E by

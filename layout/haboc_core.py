@@ -92,6 +92,24 @@ SWITCHING = ["s1", "s1b", "s2", "s2b", "azs", "azsb", "x", "xb", "eqs", "eqsb"]
 INPUTS    = ["vin", "g1", "tap"]
 SHIELD    = {"n1": "vss", "n2": "vss", "p": "vdda", "c": "vss"}
 
+# Partners move in opposite directions while the latch regenerates and in
+# slot 11, so a capacitance between them weighs twice. The storage tracks are
+# ordered so that E lies next to P and F next to Q, and the two slots of a pair
+# stand apart by the tracks below, keyed by the pair's first net or by channel
+# and net. None leaves a track empty and SHIELD_TRACK lays the channel's
+# shield supply there.
+QUIET_ORDER  = ["f", "e", "p", "q"]
+SHIELD_TRACK = "shield"
+SPACERS = {
+    "a":        [None, SHIELD_TRACK, None],
+    "a1":       [None, SHIELD_TRACK, None],
+    "f":        [None, None],
+    "p":        [None, None],
+    ("p", "a"): [None, None, None],
+    ("c", "f"): [None, None, None, None],
+    ("c", "p"): [None, None, None, None],
+}
+
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
@@ -112,8 +130,8 @@ ROW_N2 = [
     ("S7.0", "S8.0"),
     ("S9.0", "S10.0"),
     ("S5N.0", "S6N.0"),
-    ("EQN.0", "EQN.1"),
     (("M9A.0", "M9B.0", "M9B.1", "M9A.1"), ("M9B.2", "M9A.2", "M9A.3", "M9B.3")),
+    ("EQN.0", "EQN.1"),
     (("M1.0",), ("M2.0",)),
 ]
 
@@ -125,9 +143,9 @@ ROW_P = [
     ("S2P.0", None),
     ("S1P.0", "D1P.0"),
     ("S5P.0", "S6P.0"),
-    ("EQP.0", "EQP.1"),
     (("M7.0",), ("M8.0",)),
     (("M6X.0", "M5X.0", "M6.0", "M5.0"), ("M5X.1", "M6X.1", "M5.1", "M6.1")),
+    ("EQP.0", "EQP.1"),
 ]
 
 # Storage units as A B / B A about the axis, the plate holds of P and Q beside
@@ -160,15 +178,20 @@ RING_SPACE    = 0.90
 CHANNEL_SPACE = 1.00
 AXIS_GAP      = 4.00
 CROSS_STEP    = 1.20
-SHIELD_WIDTH  = 3.00
-CAP_GAP       = 2.50
-CAP_AXIS_GAP  = 4.00
-CAP_TAB_M5    = 2.30
-CAP_TAB_TM1   = 5.00
+SHIELD_WIDTH  = 1.35
+CAP_GAP       = 5.00
+CAP_AXIS_GAP  = 8.00
+CAP_TAB_M5    = 4.00
+CAP_TAB_TM1   = 7.00
 CAP_PLATE_GAP = 3.00
 CAP_STRIP_GAP = 3.00
 CAP_HOLD_GAP  = 4.00
 CAP_HOLD_TAB  = 6.10
+
+# Units whose drain and gate, or drain and source, are partners: the drain bar
+# runs on past the gate drop by this much and drops at its end, away from the
+# other terminal's drop. The loads all take it, to keep the array's pitch.
+DRAIN_REACH = {"EQN": 1.00, "EQP": 1.00, "M5": 1.50, "M6": 1.50, "M5X": 1.50, "M6X": 1.50}
 
 
 # ----------------------------------------------------------------------------
@@ -281,17 +304,22 @@ class Unit:
             if finger < 0.9:
                 raise SystemExit(f"haboc_core: {self.name} finger {finger} um too short for two bars")
             bars = {"s": (finger - 0.25, stripe_x[0::2]), "d": (0.25, stripe_x[1::2])}
+        reach = DRAIN_REACH.get(self.name.rsplit("_", 1)[0], 0.0)
         for terminal, (y, xs) in bars.items():
             for x in xs:
                 rect(cell, METAL[1], x - 0.105, y - 0.145, x + 0.105, y + 0.145)
                 square(cell, VIA[1], x, y, VIA_SIZE)
             end = max(xs[-1] + 0.145, xs[0] + 0.62)
+            drop = xs[0]
+            if terminal == "d" and reach:
+                end = gate_drop + reach
+                drop = end - 0.145
             rect(cell, METAL[2], xs[0] - 0.145, y - WIRE / 2, end, y + WIRE / 2)
-            self.drops[terminal] = (xs[0], y)
+            self.drops[terminal] = (drop, y)
 
         self.top = finger + 0.48
         self.bottom = -0.18
-        self.right = gate_drop + PAD / 2
+        self.right = max(gate_drop, self.drops.get("d", (0.0, 0.0))[0]) + PAD / 2
         library.add(cell)
         self.cell = cell
         return cell
@@ -481,14 +509,30 @@ class Core:
         order = []
         supplies = [SHIELD[name], "vdda" if SHIELD[name] == "vss" else "vss"]
         rest = [n for n in PORTS + INTERNAL if n not in QUIET + SWITCHING + INPUTS + supplies]
-        for group in (QUIET, supplies[:1], SWITCHING, supplies[1:], rest, INPUTS):
+        # The driven nodes come next to the shield supply, one empty track
+        # away, so that their drops stay short and do not run beside each
+        # other across the switching tracks. In the capacitor channel vss
+        # lies next to the plates and away from the storage tracks.
+        groups = [QUIET_ORDER, supplies[:1], [None], rest, SWITCHING, supplies[1:], INPUTS]
+        if name == "c":
+            groups[:2] = groups[1::-1]
+        for group in groups:
+            placed = []
             for net in group:
-                if net in nets and net not in order:
-                    pair = [net, MIRROR[net]] if MIRROR.get(net) in nets else [net]
-                    order += pair[::-1] if flip else pair
+                if net is None:
+                    placed.append(None)
+                elif net in nets and net not in order + placed:
+                    if MIRROR.get(net) in nets:
+                        kinds = SPACERS.get((name, net), SPACERS.get(net, [None]))
+                        spacers = [f"{SHIELD[name]}.{len(order) + len(placed) + k}"
+                                   if kind == SHIELD_TRACK else None for k, kind in enumerate(kinds)]
+                        placed += [net, *spacers, MIRROR[net]]
+                    else:
+                        placed.append(net)
+            order += placed[::-1] if flip else placed
         if row_above:
             order.reverse()
-        self.channels[name] = {net: y0 + k * TRACK_PITCH for k, net in enumerate(order)}
+        self.channels[name] = {net: y0 + k * TRACK_PITCH for k, net in enumerate(order) if net}
         return y0 + (len(order) - 1) * TRACK_PITCH
 
     def track_y(self, channel, net, x):
@@ -524,6 +568,10 @@ class Core:
                 if net in slots:
                     reach[net] = max(reach[net], x)
                     inner[net] = min(inner[net], x)
+            # shield tracks between partners run out to their supply's jumpers
+            for net in slots:
+                if "." in net:
+                    reach[net] = jumpers[net.split(".")[0]]
 
             # A pair in one slot needs no crossover, so its tracks end at their
             # innermost point rather than at the axis.
@@ -570,7 +618,8 @@ class Core:
 
     def draw_jumpers(self, jumpers):
         for net, x in jumpers.items():
-            stops = [(slots[net], channel) for channel, slots in self.channels.items() if net in slots]
+            stops = [(y, channel) for channel, slots in self.channels.items()
+                     for slot, y in slots.items() if slot.split(".")[0] == net]
             ys = sorted(y for y, _ in stops)
             # storage jumpers run on Metal5, over the Metal4 shields
             level = 5 if net in QUIET else 4

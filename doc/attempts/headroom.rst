@@ -115,3 +115,22 @@ Since the restorer was made faster, the decide testbench at ss, 1.08 V,
 +1.1 mV decisions at code 63 came out 0 there. The supply-step row is met at
 every corner on the schematic, with no margin at slow_cold (1.9977 mV against
 2 mV). The miss is margin lost at the crossings, not a row failed in CI.
+
+4 With the cross-coupled loads
+------------------------------
+
+The core's loads are now a diode pair M5 M6 with a cross-coupled pair M5X
+M6X beside it (record "Residual offset, fast range", section 11). In
+auto-zero A equals B, so the cross pair has the diodes' gate voltage and the
+two share the load current, 28 uA on each side in the fast range at typical
+against 30 uA in 32 um of M5 and M7 before, now in 17 um of M5 and M5X and
+4 um of M7. The higher current density lowers A by 28 mV at slow_cold (0.562
+against 0.590 V, operating point of the schematic in auto-zero, before the
+tails were regrouped; 0.570 V after it), and ``make tables`` now shows eight
+misses of the inequality for M1's VDS at 0.90 V, the worst -139 mV (ss, 1.03
+V, 105 C), against six and -97 mV before. Loads twice as wide restore A's
+level (0.591 V) but slow the regeneration so much at slow_cold that most
+decisions near the trip point come after the deadline (the fast-range mean of
+a planted-offset search moved from +0.14 to +3.30 mV, attempt 24w of that
+record), so they were not taken. The inequality stays missed, within the same
+topology limit as in section 3.

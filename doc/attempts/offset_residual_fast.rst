@@ -703,3 +703,8 @@ auto-zero), and beta within 0.032 at both corners and ranges. Twice as wide
 loads (24w) would restore the 28 mV of headroom at A that the cross pair's
 higher current density costs, but slow the regeneration so much that most
 decisions at slow_cold come late, so they were not taken (record "Headroom").
+
+The offset budget, run afterwards on the core of sections 9 and 10, traces
+most of that core's common-mode step of E and F to the charge of S9 S10 and
+to the gate line x beside P and Q, not to EQ as section 10 read it from one
+trace (document "Offset budget of the core", section 4).
