@@ -56,7 +56,7 @@ XS10 q x   a1 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.6u ps=4.
 
 * equaliser
 XEQN e eqs  f vss  sg13_lv_nmos w=8u l=0.5u  ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ wide for the slot-11 bound; one finger, so E and F see equal junctions
-XEQP e eqsb f vdda sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u $ as the NMOS half
+XEQP e eqsb f vdda sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.6u ps=24.6u $ half again the NMOS: E and F sit near threshold at slow_cold, where the PMOS carries slot 11
 
 * storage, top plate on the gate side
 XC1A e p cap_cmim w=9.15u l=9.15u $ half of C1, 0.25 pF in all, so slot 11 settles through the followers within the fast slot

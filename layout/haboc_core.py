@@ -57,7 +57,7 @@ DEVICES = [
     ("S9",   "nmos",  2.0, 0.13,  1, 1, "p",     "x",     "b1"),
     ("S10",  "nmos",  2.0, 0.13,  1, 1, "q",     "x",     "a1"),
     ("EQN",  "nmos",  8.0, 0.50,  2, 2, "e",     "eqs",   "f"),
-    ("EQP",  "pmos",  8.0, 0.13,  2, 2, "e",     "eqsb",  "f"),
+    ("EQP",  "pmos", 12.0, 0.13,  2, 2, "e",     "eqsb",  "f"),
 ]
 
 # MIM capacitors: the top plate comes first, as in the schematic.
