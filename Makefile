@@ -100,7 +100,7 @@ clean:
 
 # Each block's shortest testbench at the crossings of benches/crossings.toml;
 # decide covers the core at a 0.90 V common mode with 1.08 V at 105 C.
-CROSSINGS       := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+CROSSINGS       := slow_hot_low,fast_hot_low,slow_cold_bcs,fast_hot_wcs,slow_cold_high
 CROSSING_BENCHES := startup ladder drivers loop delay decide
 
 crossings: rtl

@@ -111,10 +111,7 @@ HEADER = """{title}
 * Supplies, references, clock and reset
 * ----------------------------------------------------------------------------
 
-Vdda  vdda_src 0 {{vdd}}
-Rdda  vdda_src vdda 0.5
-Vddd  vddd_src 0 {{vdd}}
-Rddd  vddd_src vddd 0.5
+{supplies}
 Rrlo  vrlo_src vref_lo 10
 Rrhi  vrhi_src vref_hi 10
 Vclk  clk_src 0 pulse(0 {{vdd}} 0 100p 100p {high:.4f}n {period:.4f}n)
@@ -157,6 +154,19 @@ wrdata {name}.txt strobe tap v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(cod
 .endc
 .end
 """
+
+# The chip feeds each supply pin through 2 ohm and 1 nH, the network of the
+# specification's supply-step row, and the channel carries its own decoupling. The
+# 10 pF stands for the pad, its ESD clamp and the lead where the resistor meets the
+# inductor, as in the supply-step testbench.
+SUPPLIES = """Vdda  vdda_src 0 {vdd}
+Rdda  vdda_src vdda_pad 2
+Cdda  vdda_pad 0 10p
+Ldda  vdda_pad vdda 1n
+Vddd  vddd_src 0 {vdd}
+Rddd  vddd_src vddd_pad 2
+Cddd  vddd_pad 0 10p
+Lddd  vddd_pad vddd 1n"""
 
 SAVES = "v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)"
 
@@ -219,8 +229,8 @@ def write(name, folder):
         saves += " i(vdda)"
         extra = "let idda = -i(vdda)\n"
         columns = " idda"
-    text = HEADER.format(title=title, name=name, description=description, high=period / 2 - 0.1, period=period,
-                         reset=RESET_NS, reset_end=RESET_NS + EDGE_NS, sources=sources, saves=saves,
+    text = HEADER.format(title=title, name=name, description=description, supplies=SUPPLIES, high=period / 2 - 0.1,
+                         period=period, reset=RESET_NS, reset_end=RESET_NS + EDGE_NS, sources=sources, saves=saves,
                          stop=stop + 2, extra=extra, columns=columns)
     (folder / f"{name}.sp").write_text(text)
 

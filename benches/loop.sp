@@ -9,7 +9,13 @@ HABOC storage loop gain in auto-zero, both ranges
 * ----------------------------------------------------------------------------
 
 Vdda  vdda_src 0 {vdd}
-Rdda  vdda_src vdda 0.5
+Rdda  vdda_src vdda_pad 2
+Cdda  vdda_pad 0 10p
+Ldda  vdda_pad vdda 1n
+Vddd  vddd_src 0 {vdd}
+Rddd  vddd_src vddd_pad 2
+Cddd  vddd_pad 0 10p
+Lddd  vddd_pad vddd 1n
 .param lowpower=0
 Vfast fast_src 0 {vdd*(1-lowpower)}
 Rfast fast_src fast 50
@@ -31,6 +37,7 @@ Rin   vin_src vin 1k
 XBIAS vdda 0 fast fastb nbias haboc_bias
 XCORE vin thr a b sa sb a1 b1 e f p q nbias on off off on on off off on off on vdda 0 haboc_core
 XREST a b off sn rn vdda 0 haboc_restorer
+XDEC  vdda vddd 0 haboc_decap
 
 * ----------------------------------------------------------------------------
 * Loop break at S5 and S6

@@ -19,12 +19,13 @@ import measure
 
 SEARCH_MV = 10.0
 SPAN_MV = 1.0
-RESOLUTION_MV = 0.05
+RESOLUTION_MV = 0.02
 
-# probe times in slots from slot 9: A - B in slot 11 and at the end of slot 12, E - F
-# as EQ opens and at the strobe
+# probe times in slots from slot 9: A - B in slot 11 and at the end of slot 12, E - F and
+# the common mode of E and F as EQ opens and at the strobe
 PROBES = [("ab11_start", "ab", 2.25), ("ab11", "ab", 2.95), ("ab12", "ab", 3.95),
-          ("ef_eq", "ef", 3.0), ("ef_strobe", "ef", 4.0)]
+          ("ef_eq", "ef", 3.0), ("ef_strobe", "ef", 4.0),
+          ("efcm_eq", "efcm", 3.0), ("efcm_strobe", "efcm", 4.0)]
 
 # Growth of A - B over a window after the strobe, in slots. A - B itself starts from the
 # stored offset, so its growth is what falls through zero where the regeneration turns
@@ -45,8 +46,14 @@ DECK = """HABOC residual offset, one sample
 .include "{netlist}"
 
 .param lowpower=0 slot=6.25n edge=50p
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
+Vdda vdda_src 0 {{vdd}}
+Rdda vdda_src vdda_pad 2
+Cdda vdda_pad 0 10p
+Ldda vdda_pad vdda 1n
+Vddd vddd_src 0 {{vdd}}
+Rddd vddd_src vddd_pad 2
+Cddd vddd_pad 0 10p
+Lddd vddd_pad vddd 1n
 
 * ----------------------------------------------------------------------------
 * Sequencer outputs from slot 9
@@ -77,6 +84,7 @@ XBIAS vdda 0 fasts fastsb nbias haboc_bias
 XCORE vin thr a b a b a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb eqs eqsb vdda 0 haboc_core
 XREST a b rens sn rn vdda 0 haboc_restorer
 XLAT  sn rn dout vddd 0 haboc_srlatch
+XDEC  vdda vddd 0 haboc_decap
 Cdout dout 0 50f
 
 .ic v(xlat.q)=0 v(xlat.qb)={{vdd}}
@@ -95,7 +103,7 @@ def main():
     deck = folder / "offset.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root))
     spice = measure.Ngspice(deck, folder / "offset.log")
-    vectors = {"ab": "v(a) - v(b)", "ef": "v(e) - v(f)"}
+    vectors = {"ab": "v(a) - v(b)", "ef": "v(e) - v(f)", "efcm": "(v(e) + v(f))/2"}
     stops = [("dout", ">", 0.8 * vdd), ("rn", "<", vdd / 2)]
     try:
         spice.command("save v(a) v(b) v(e) v(f) v(sn) v(rn) v(dout) v(vddd)")
@@ -148,6 +156,7 @@ def main():
             nearest = seen[min(seen, key=lambda offset: abs(offset - trip))]
             print(f"ef_eq_{name}_mv = {nearest['ef_eq'] * 1e3:.4f}")
             print(f"ef_step_{name}_mv = {(nearest['ef_strobe'] - nearest['ef_eq']) * 1e3:.4f}")
+            print(f"efcm_step_{name}_mv = {(nearest['efcm_strobe'] - nearest['efcm_eq']) * 1e3:.4f}")
             if name == "fast":
                 print(f"raw_mv = {high['ab11'] / gain * 1e3:.4f}")
     finally:

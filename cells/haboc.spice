@@ -10,6 +10,7 @@
 .include haboc_core.spice
 .include haboc_restorer.spice
 .include haboc_srlatch.spice
+.include haboc_decap.spice
 
 .subckt haboc vdda vddd vss vin vref_lo vref_hi code5 code4 code3 code2 code1 code0
 + range clk rst_n dout valid
@@ -35,5 +36,11 @@ XCORE vin thr a b a b a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb eqs eqsb v
 
 XREST a b rens sn rn vdda vss haboc_restorer
 XLAT  sn rn dout vddd vss haboc_srlatch
+
+* ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+
+XDEC vdda vddd vss haboc_decap
 
 .ends haboc

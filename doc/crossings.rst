@@ -20,7 +20,11 @@ slow_hot_low       ss       1.08 V  105 C   wcs
 fast_hot_low       ff       1.08 V  105 C   bcs
 slow_cold_bcs      ss       1.08 V  -40 C   bcs
 fast_hot_wcs       ff       1.32 V  105 C   wcs
+slow_cold_high     ss       1.32 V  -40 C   wcs
 =================  =======  ======  ======  ========
+
+The crossing slow_cold_high was added after the runs of sections 2 to 4 and has
+figures only in section 5.
 
 2 Results
 ---------
@@ -85,3 +89,26 @@ with 1.08 V at 105 C still misses the headroom inequalities of ``make tables``,
 which stay pending. The runs at fast_hot_low (decide) and fast_hot_wcs (delay)
 now finish; what had stopped them was not traced, and the restorer is the only
 block that changed.
+
+5 Supply network and slow_cold_high
+-----------------------------------
+
+``decide`` at slow_cold_high stopped at 507.7 ns with a time step too small at
+vdda while its deck fed the supplies through 0.5 ohm from an ideal source (run
+``decide_base_ext``). Every channel testbench now feeds vdda and vddd through
+2 ohm and 1 nH, and the channel carries its own decoupling (note on the stiff
+supply node). The same testbench then ran to its end on 2026-12-26, with the
+extracted core and every other block as schematic (``signoff sim
+benches/crossings.toml decide --corner slow_cold_high``, run ``decide_x3_ext``).
+Its figures are given in the table below.
+
+==============================  ==============
+Figure                          slow_cold_high
+==============================  ==============
+decide_1mv, wrong decisions     0 of 32
+1 mV decisions judged           16, 1.098 to
+                                1.101 mV
+CPU time, minutes               15.6
+==============================  ==============
+
+The crossings of sections 2 to 4 were not run again with the new supply network.

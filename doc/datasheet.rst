@@ -19,8 +19,11 @@ specified from -40 to 105 C.
 The front end is the self-calibrating comparator of Razavi and Wooley ("Design
 Techniques for High-Speed, High-Resolution Comparators", section on the
 self-calibrating comparator). The preamplifier Gm1 (M1 M2 with diode loads
-M5 M6) and the regenerative stage Gm2 (M3 M4 with push-pull injection M7 M8)
-share the output nodes A and B. Gm2 sees them through source followers and the
+M5 M6 and cross-coupled loads M5X M6X) and the regenerative stage Gm2 (M3 M4
+with a small push-pull injection M7 M8) share the output nodes A and B. The
+loads give A and B a large common-mode and a small differential conductance,
+so a common-mode step on the floating storage nodes barely reaches the
+decision. Gm2 sees them through source followers and the
 cap_cmim storage capacitors C1 C2, a loop that is negative during auto-zero and
 positive during compare, so the offsets of both stages are stored at the
 output. A self-timed level restorer and an SR latch turn the regenerated swing
@@ -29,11 +32,11 @@ decision.
 
 ::
 
-   vin ──S2──┐                          ┌──── Gm2 (M3 M4, M7 M8) ◄── E F ◄─ S5 S6 (auto-zero)
-   tap ──S1──┴─► Gm1 (M1 M2, M5 M6) ─► A B ─► followers ─► A1 B1
-    │ Ctap                                 │       └─ S7 S8 direct / S9 S10 cross ─► P Q ─ C1 C2 ─ E F ─ EQ
-   vref_hi ─ 64 x rppd ─ vref_lo           │
-     └─ tap tree (code[5:0]) ─► tap        └─► level restorer ─► SR latch ─► dout, valid
+   vin ──S2──┐                                ┌──── Gm2 (M3 M4, M7 M8) ◄── E F ◄─ S5 S6 (auto-zero)
+   tap ──S1──┴─► Gm1 (M1 M2, M5 M6, M5X M6X) ─► A B ─► followers ─► A1 B1
+    │ Ctap                                      │       └─ S7 S8 direct / S9 S10 cross ─► P Q (CP CQ) ─ C1 C2 ─ E F ─ EQ
+   vref_hi ─ 64 x rppd ─ vref_lo                │
+     └─ tap tree (code[5:0]) ─► tap             └─► level restorer ─► SR latch ─► dout, valid
    clk, rst_n, range ─► haboc_seq (16 slots, /10) ─► haboc_drivers ─► switches, bias bank
 
 The sources of the figures are named in every table. "Extracted" means that
@@ -197,7 +200,7 @@ low-power (1 MS/s)  19.15        20         extracted
 
 The bias is a beta multiplier with a 167 kohm rppd resistor and a start-up
 circuit. Its range banks give the core a unit current of 5 uA in the fast range
-and 0.6 uA in the low-power range at typical. The string has 64 rppd units of
+and 0.49 uA in the low-power range at typical. The string has 64 rppd units of
 about 66 ohm. The table below gives the figures of the bias and the string from
 the startup and ladder testbenches (schematic).
 

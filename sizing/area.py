@@ -18,7 +18,12 @@ import sys
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-BLOCKS = ["haboc_core", "haboc_bias", "haboc_ladder", "haboc_restorer", "haboc_srlatch", "haboc_drivers"]
+BLOCKS = ["haboc_core", "haboc_bias", "haboc_ladder", "haboc_restorer", "haboc_srlatch", "haboc_drivers",
+          "haboc_decap"]
+# The decoupling's MOS array is nearly all gate: fingers of 2 um with a 0.5 um contacted
+# diffusion between them, and a tie ring, so the core's ratio does not apply to it.
+# Its MIM plates lie above the array, so the larger of the two sets its footprint.
+ARRAY_RATIO = {"haboc_decap": 1.3}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVES = ("rppd", "cap_cmim")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -115,6 +120,21 @@ def leaf_area(block, subcircuits, cell_sizes, params=None):
     return devices, cells, count
 
 
+def mim_area(block, subcircuits, params=None):
+    """cap_cmim plate area of a block, in um2, expanded to its leaves."""
+    defaults, instances = subcircuits[block]
+    scope = dict(defaults)
+    scope.update(params or {})
+    total = 0.0
+    for words in instances:
+        model, settings = split_instance(words)
+        if model == "cap_cmim":
+            total += number(settings["w"], scope) * number(settings["l"], scope) * 1e12
+        elif model in subcircuits:
+            total += mim_area(model, subcircuits, {key: number(value, scope) for key, value in settings.items()})
+    return total
+
+
 def standard_cells(lef):
     """Footprint in um2 of every macro of a LEF file."""
     sizes, macro = {}, None
@@ -165,6 +185,9 @@ def main():
     for block, devices, cells, count in rows:
         if block == "haboc_core":
             drawn = f"{core_drawn:10.0f}"
+        elif block in ARRAY_RATIO:
+            plates = mim_area(block, subcircuits)
+            drawn = f"~{max(plates, (devices - plates) * ARRAY_RATIO[block]) + cells:9.0f}"
         else:
             drawn = f"~{devices * ratio + cells:9.0f}"
         print(f"{block:16s} {count:6d} {devices:11.1f} {cells:9.1f} {drawn}")

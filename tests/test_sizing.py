@@ -307,8 +307,8 @@ def test_unit_current_takes_the_fast_range():
     assert operating_point.unit_current(operating_point.parse(text), 8) == pytest.approx(0.8e-6)
 
 
-def test_tail_repeats_eight_units():
-    assert operating_point.tail_units() == 8
+def test_tail_repeats_six_units():
+    assert operating_point.tail_units() == 6
 
 
 def test_missing_or_dead_tail_fails():

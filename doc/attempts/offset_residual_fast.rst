@@ -708,3 +708,58 @@ The offset budget, run afterwards on the core of sections 9 and 10, traces
 most of that core's common-mode step of E and F to the charge of S9 S10 and
 to the gate line x beside P and Q, not to EQ as section 10 read it from one
 trace (document "Offset budget of the core", section 4).
+
+12 The drawn core after the change (attempts 25 to 27)
+------------------------------------------------------
+
+Drawn and extracted, the core of attempt 24 regenerated about twice as slowly
+as its schematic at slow_cold, and decisions near the trip point came after
+the end of slot 14 (12 samples at slow_cold, extracted, run
+``off_ext_sc10``: fast range 5.06 mV with a mean of +1.60 mV, low-power
+1.44 mV, 9 samples before the run was stopped). A schematic that carries the
+extraction's wiring capacitances reproduced it (regeneration time constant
+3.15 ns against 1.5 to 1.9 ns at slow_cold, +2 mV, fast range): the
+couplings between partner nets (A to B 13 fF, E to F 16 fF, A1 to B1 6 fF,
+P to Q 5 fF) count twice because the two nets move apart, and the wiring of
+E lowers the division a of the storage capacitors. The attempts below were
+each run with the offset testbench on the extracted core at slow_cold (12
+samples, ``signoff sim``), and the shares from a planted +-10 mV on the
+nominal extracted core (hand runs as in section 11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Fast range, 12 samples, mV (mean)
+     - Low-power, 12 samples, mV (mean)
+     - beta fast / low-power, nominal extracted
+   * - 25
+     - Gm1 tail 8 to 6 units and Gm2 tail 6 to 7 units, M3 M4 at L = 0.35 um,
+       M7 M8 at 4 um: a (gm34 + gm78) - (gm56 - gm56x) rises (design review,
+       finding C1)
+     - 4.15 (+0.67)
+     - 1.25 (0.00)
+     - not run
+   * - 26
+     - layout: partner nets apart (A to B 3.3 fF, E to F 4.5 fF, A1 to B1
+       0.2 fF, P to Q 1.5 fF), core 128.75 by 113.71 um
+     - 4.04 (+0.94)
+     - 1.66 (+0.14)
+     - 0.169 / 0.055
+   * - 27
+     - EQ's PMOS half from 8 to 12 um, for slot 11 at slow_cold where E and F
+       sit near both thresholds
+     - see README
+     - see README
+     - 0.151 / 0.008
+
+On the nominal extracted core of attempt 26, one more unit in Gm2's tail
+lowered the fast share to 0.133 and the mean of the two trip points from
++0.85 to +0.62 mV, but it would put the low-power supply current above its
+limit, so it was not built. The fast range at slow_cold keeps about 0.1 of
+the stored offset through slot 11, and its decisions near the trip point
+still come late, because the regeneration at slow_cold is slower than on the
+core before the change: the share of the injection that M7 M8 gave is now
+carried by M3 M4 on the tail current alone, and the supply current leaves no
+room for more. Attempt 27's low-power share of 0.008 is the design's.

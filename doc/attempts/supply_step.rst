@@ -269,3 +269,77 @@ code 63, which the slow detector turned into late decisions, now move the trip
 point by less than 0.5 mV. The row is met at slow_cold with no margin beyond the
 search's resolution: each shift is the difference of two trip points, each
 known to 0.1 mV.
+
+7 Decoupling and a finer search
+-------------------------------
+
+The testbench now finds the base trip points, and every shift that can be the
+largest, to 0.02 mV (1 % of the limit), and the channel carries its own
+decoupling (note on the stiff supply node), which the step reaches through the
+2 ohm and 1 nH. The run before these changes gave 1.9977 mV at slow_cold, fast
+range, code 0, a step up at the strobe, with trip points to 0.2 mV (run
+``ss_before_sc``, cells of commit 76e3638). The table below gives the shifts in
+mV at slow_cold on the same core with the decoupling and every trip point to
+0.02 mV (run ``ss_two_sc``, schematic, one ``signoff sim``). That run had a MOS
+unit instead of cap_cmim on each pin and 1 pF instead of 10 pF at the bench's
+pad node. Both change the step at the channel's supply on a time scale of
+picoseconds, far below its 1 ns edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Step
+     - Code 0, up
+     - Code 0, down
+     - Code 63, up
+     - Code 63, down
+   * - fast
+     - start of slot 12
+     - +0.31
+     - -0.19
+     - +0.01
+     - +0.04
+   * - fast
+     - 3 ns before the strobe
+     - +0.66
+     - -0.52
+     - +0.29
+     - -0.18
+   * - fast
+     - at the strobe
+     - -1.60
+     - +1.40
+     - -0.40
+     - +0.38
+   * - low-power
+     - start of slot 12
+     - +0.32
+     - -0.13
+     - +0.07
+     - -0.02
+   * - low-power
+     - 3 ns before the strobe
+     - -0.51
+     - -0.05
+     - +0.01
+     - -0.02
+   * - low-power
+     - at the strobe
+     - -0.48
+     - +0.04
+     - -0.07
+     - +0.01
+
+The largest shift is 1.5992 mV, against 1.9977 mV without the decoupling.
+The largest shifts are still those of a step at the strobe at code 0 in the fast
+range, and a step up still moves the trip point down, as the decision-time path
+of sections 5 and 6 predicts. The decoupling slows the edge of the step at the
+channel's supply, with its resonance near 0.5 GHz against the 1 nH, which is the
+likely reason for the smaller shift. No trace was taken to confirm it.
+
+The core that followed (cells close to commit f86f011) with the final
+decoupling gave a largest shift of 1.1333 mV at slow_cold (fast range, code 0,
+a step up at the strobe, run ``ss_sel_sc``), and 0.4369 mV at typical for the
+same case (run ``ss_sel_tt``). Their groups ran while the core was being
+changed, so both figures must be taken again once the core is settled.

@@ -28,9 +28,10 @@ At fast_hot one run of the supply-step testbench stopped with a time step too
 small at the node between the 2 ohm resistor and the 1 nH inductor, while the
 latch switched. A relative tolerance of 1e-4, as in the offset testbench, passed
 that run, but a low-power run stopped in the same way. The node rings at the
-resonance of the inductor with the few fF on it, far above the 1 ns edge. Fix: a
-100 ohm resistor across the inductor damps it, and it changes the supply's
-impedance by about 0.02 % at 300 MHz. A replay of the failing commands passes.
+resonance of the inductor with the few fF on it, far above the 1 ns edge. A
+100 ohm resistor across the inductor damped it at first. It is gone now: the
+channel carries its own damped decoupling and the pad node 10 pF (note "Stiff
+supply node"), which is the supply network of every channel testbench.
 
 At slow_cold a trip point moved by more than the search window of 3 mV when the
 supply stepped at the strobe. The window is now 8 mV, so the testbench reports

@@ -1,8 +1,9 @@
-Solver stops in the trip searches
-=================================
+Solver stops in the testbenches
+===============================
 
 Four runs of the trip-search testbenches stopped or gave a false start while
-the searches were made cheaper. Each is listed with its cause and fix.
+the searches were made cheaper, and the channel testbenches stopped at their
+supply nodes. Each case is listed with its cause and fix.
 
 1. Operating point without gmin stepping. The offset deck skips gmin stepping
    (note "CI cost", section 5). In sample 4 of an 8-sample run at slow_cold on
@@ -34,5 +35,23 @@ the searches were made cheaper. Each is listed with its cause and fix.
 4. A shorter ``decide`` deck. Without the low-power case at code 32 the deck
    stopped at fast_hot with a time step too small at the analog supply node
    (whole CI run of commit 1bbf8d1), during a decision that the full deck
-   makes at the same time and passes. Fix: the full deck stays (note "CI
-   cost", section 5).
+   makes at the same time and passes. The full deck was kept (note "CI
+   cost", section 5), which avoided the stop without mending it. The stop was
+   at the same node as that of item 5, whose fix covers this deck as well.
+
+5. Supply nodes of the channel testbenches. ``decide`` at ss, 1.32 V, -40 C
+   with wcs passives stopped at 507.7 ns with a time step too small at vdda
+   (run ``decide_base_ext``, extracted core). Cause: each deck fed vdda and
+   vddd through 0.5 ohm from an ideal source with no capacitance on the node
+   beyond the devices' own, a time constant near 1 ps. Fix: every channel
+   testbench feeds both supplies through 2 ohm and 1 nH with 10 pF at the pad,
+   and the channel carries its own damped decoupling, ``haboc_decap``, with a
+   linear capacitor on each pin (note "Stiff supply node", which also records
+   the two stops that set the pad and pin capacitors). The same deck at the
+   same crossing then ran to its end (run ``decide_x3_ext``). The supply-step
+   deck's damping resistor of 100 ohm across its inductor, which had been added
+   against a ringing stop at fast_hot, is no longer needed with the decoupling
+   in place and is removed, and its pad capacitor is 10 pF instead of the 1 pF
+   of item 3. The stop of item 3 at that pad node still occurs about once in a
+   hundred low-power runs at slow_cold (run ``ss_sel_sc``), and the run passes
+   when repeated 1 uV higher, so its cause remains open.

@@ -17,11 +17,11 @@ offsets of both stages are stored at the output.
 ## 1 Block diagram
 
 ```
- vin ──S2──┐                          ┌──── Gm2 (M3 M4, M7 M8 push-pull) ◄── E F ◄─ S5 S6 (E=A, F=B in auto-zero)
- tap ──S1──┴─► Gm1 (M1 M2, loads M5 M6) ─► A B ─► followers M9 M10 ─► A1 B1
-  │ Ctap (cap_cmim)                       │           └─ S7 S8 direct / S9 S10 cross ─► P Q ─ C1 C2 ─ E F ─ EQ
- vref_hi ─ 64 x rppd ─ vref_lo            │
-   └─ 6-level tree (code[5:0]) ─► tap     └─► self-timed level restorer ─► SR latch ─► dout, valid
+ vin ──S2──┐                                      ┌──── Gm2 (M3 M4, small push-pull M7 M8) ◄── E F ◄─ S5 S6 (E=A, F=B in auto-zero)
+ tap ──S1──┴─► Gm1 (M1 M2, loads M5 M6, cross M5X M6X) ─► A B ─► followers M9 M10 ─► A1 B1
+  │ Ctap (cap_cmim)                                   │           └─ S7 S8 direct / S9 S10 cross ─► P Q (hold CP CQ) ─ C1 C2 ─ E F ─ EQ
+ vref_hi ─ 64 x rppd ─ vref_lo                        │
+   └─ 6-level tree (code[5:0]) ─► tap                 └─► self-timed level restorer ─► SR latch ─► dout, valid
  clk, rst_n, range ─► haboc_seq (16 slots, /10) ─► haboc_drivers ─► switches, bias bank select
 ```
 
@@ -92,9 +92,9 @@ transistor decisions beside it.
 
 The bias is a beta multiplier with a 167 kohm rppd resistor and a start-up circuit,
 whose range banks give the core a unit current of 5 uA in the fast range and
-0.6 uA in the low-power range at typical. Every tail and sink of the core repeats
+0.49 uA in the low-power range at typical. Every tail and sink of the core repeats
 the bank's unit device. In the low-power range the copies run in weak inversion at
-a larger drain voltage than the diode, so they carry about 0.8 uA (an operating
+a larger drain voltage than the diode, so they carry about 0.66 uA (an operating
 point of the schematic in auto-zero at typical). The string has 64 rppd units of
 about 66 ohm and draws 58.5 uA from the references at typical (table below),
 which is not part of the supply current. Its tree's n-wells sit at `vref_hi`, so a supply step does not reach the
