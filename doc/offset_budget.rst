@@ -301,3 +301,32 @@ cases, and two shares must be removed:
   slow_cold needs slot 11 to settle further, or a smaller mismatch of S9 S10,
   even with beta at zero. Note that a larger S9 S10 also carries more charge
   into the E F step.
+
+9 The changed core
+------------------
+
+The same tool was run on the core with the cross-coupled loads, before EQ's
+PMOS half grew to 12 um (cells of the record "Residual offset, fast range",
+attempt 25; run ``budget_run`` of 2026-12-26, schematic, nominal core). The
+table below gives its sums, with the largest contributor of each.
+
+=====================  =====================  ======================  ==========
+Figure                 typical, mV            slow_cold, mV           Largest
+=====================  =====================  ======================  ==========
+raw                    19.14                  18.97                   M3 M4, M1 M2
+residual, fast         0.63                   1.56                    M7 M8, M3 M4
+residual, low-power    0.46                   1.11                    M7 M8
+=====================  =====================  ======================  ==========
+
+beta is -0.004 (fast) and 0.018 (low-power) at typical and -0.079 and 0.052
+at slow_cold, and 0.000, 0.036, -0.065 and 0.092 with every extracted line of
+the old layout planted. The common-mode step of E and F from slot 11 to the
+strobe grew to -17 mV (fast) and -10 to -12 mV (low-power), because C1 C2 are
+half as large, but the loads now carry only a fifth of it onto A and B in
+common mode (+5 mV) and convert little of that. M7 M8 are the largest share
+of the residual in the low-power range, since they still carry the step onto
+A and B and are the least matched pair (4 by 0.25 um). The raw offset grew by
+a tenth, because Gm1's tail has six units and M3 M4 are shorter, so Gm2's
+mismatch weighs more at the input. In the fast range at slow_cold the
+followers and M3 M4 set the residual through slot 11, which the extraction
+slows further (that record, section 12).

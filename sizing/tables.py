@@ -30,7 +30,7 @@ CORNERS = {
     "fast_cold_low": ("ff", -40, 1.08),
     "fast_hot_low":  ("ff", 105, 1.08),
 }
-LENGTHS_UM = (0.13, 0.25, 0.5, 1, 2)
+LENGTHS_UM = (0.13, 0.25, 0.35, 0.5, 1, 2)
 WIDTH_UM = 4
 STEP_V = 0.005
 KIT = "ihp-sg13g2"

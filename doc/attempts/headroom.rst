@@ -126,9 +126,10 @@ two share the load current, 28 uA on each side in the fast range at typical
 against 30 uA in 32 um of M5 and M7 before, now in 17 um of M5 and M5X and
 4 um of M7. The higher current density lowers A by 28 mV at slow_cold (0.562
 against 0.590 V, operating point of the schematic in auto-zero, before the
-tails were regrouped; 0.570 V after it), and ``make tables`` now shows eight
-misses of the inequality for M1's VDS at 0.90 V, the worst -139 mV (ss, 1.03
-V, 105 C), against six and -97 mV before. Loads twice as wide restore A's
+tails were regrouped; 0.570 V after it). With Gm1's tail at six units M1's
+VGS is smaller too, and ``make tables`` now shows nine misses of the
+inequality for M1's VDS at 0.90 V, the worst -151 mV (ss, 1.03 V, 105 C) and
+the mildest -1 mV (typical, 1.15 V), against six and -97 mV before. Loads twice as wide restore A's
 level (0.591 V) but slow the regeneration so much at slow_cold that most
 decisions near the trip point come after the deadline (the fast-range mean of
 a planted-offset search moved from +0.14 to +3.30 mV, attempt 24w of that
