@@ -11,13 +11,9 @@ HABOC channel with its sequencer over a swept input
 * ----------------------------------------------------------------------------
 
 Vdda  vdda_src 0 {vdd}
-Rdda  vdda_src vdda_pad 2
-Cdda  vdda_pad 0 10p
-Ldda  vdda_pad vdda 1n
+Rdda  vdda_src vdda 0.5
 Vddd  vddd_src 0 {vdd}
-Rddd  vddd_src vddd_pad 2
-Cddd  vddd_pad 0 10p
-Lddd  vddd_pad vddd 1n
+Rddd  vddd_src vddd 0.5
 Vrlo  vrlo_src 0 {vref_lo}
 Rrlo  vrlo_src vref_lo 10
 Vrhi  vrhi_src 0 {vref_hi}

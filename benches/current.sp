@@ -12,13 +12,9 @@ HABOC supply current in both ranges
 * ----------------------------------------------------------------------------
 
 Vdda  vdda_src 0 {vdd}
-Rdda  vdda_src vdda_pad 2
-Cdda  vdda_pad 0 10p
-Ldda  vdda_pad vdda 1n
+Rdda  vdda_src vdda 0.5
 Vddd  vddd_src 0 {vdd}
-Rddd  vddd_src vddd_pad 2
-Cddd  vddd_pad 0 10p
-Lddd  vddd_pad vddd 1n
+Rddd  vddd_src vddd 0.5
 Rrlo  vrlo_src vref_lo 10
 Rrhi  vrhi_src vref_hi 10
 Vclk  clk_src 0 pulse(0 {vdd} 0 100p 100p 3.0250n 6.2500n)

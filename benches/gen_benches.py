@@ -155,18 +155,13 @@ wrdata {name}.txt strobe tap v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(cod
 .end
 """
 
-# The chip feeds each supply pin through 2 ohm and 1 nH, the network of the
-# specification's supply-step row, and the channel carries its own decoupling. The
-# 10 pF stands for the pad, its ESD clamp and the lead where the resistor meets the
-# inductor, as in the supply-step testbench.
+# The chip's supply grid feeds each pin through 0.5 ohm, and the channel carries its
+# own decoupling. The bond wire's 1 nH lies beyond the chip's own decoupling, so only
+# the supply-step testbench, whose row sets 2 ohm and 1 nH, carries it.
 SUPPLIES = """Vdda  vdda_src 0 {vdd}
-Rdda  vdda_src vdda_pad 2
-Cdda  vdda_pad 0 10p
-Ldda  vdda_pad vdda 1n
+Rdda  vdda_src vdda 0.5
 Vddd  vddd_src 0 {vdd}
-Rddd  vddd_src vddd_pad 2
-Cddd  vddd_pad 0 10p
-Lddd  vddd_pad vddd 1n"""
+Rddd  vddd_src vddd 0.5"""
 
 SAVES = "v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)"
 

@@ -9,13 +9,9 @@ HABOC storage loop gain in auto-zero, both ranges
 * ----------------------------------------------------------------------------
 
 Vdda  vdda_src 0 {vdd}
-Rdda  vdda_src vdda_pad 2
-Cdda  vdda_pad 0 10p
-Ldda  vdda_pad vdda 1n
+Rdda  vdda_src vdda 0.5
 Vddd  vddd_src 0 {vdd}
-Rddd  vddd_src vddd_pad 2
-Cddd  vddd_pad 0 10p
-Lddd  vddd_pad vddd 1n
+Rddd  vddd_src vddd 0.5
 .param lowpower=0
 Vfast fast_src 0 {vdd*(1-lowpower)}
 Rfast fast_src fast 50

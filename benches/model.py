@@ -174,13 +174,9 @@ TRAN_DECK = """HABOC model, core transients
 
 .param lowpower=0 slot={slot} edge=50p
 Vdda vdda_src 0 {{vdd}}
-Rdda vdda_src vdda_pad 2
-Cdda vdda_pad 0 10p
-Ldda vdda_pad vdda 1n
+Rdda vdda_src vdda 0.5
 Vddd vddd_src 0 {{vdd}}
-Rddd vddd_src vddd_pad 2
-Cddd vddd_pad 0 10p
-Lddd vddd_pad vddd 1n
+Rddd vddd_src vddd 0.5
 
 * ----------------------------------------------------------------------------
 * Sequencer outputs from slot 9
@@ -504,13 +500,9 @@ RESTORER_DECK = """HABOC model, restorer levels
 .include "{netlist}"
 
 Vdda vdda_src 0 {{vdd}}
-Rdda vdda_src vdda_pad 2
-Cdda vdda_pad 0 10p
-Ldda vdda_pad vdda 1n
+Rdda vdda_src vdda 0.5
 Vddd vddd_src 0 {{vdd}}
-Rddd vddd_src vddd_pad 2
-Cddd vddd_pad 0 10p
-Lddd vddd_pad vddd 1n
+Rddd vddd_src vddd 0.5
 Vren ren  0 {{vdd}}
 
 * A and B about the common mode of the strobe in the zero-input run
@@ -590,13 +582,9 @@ NOISE_DECK = """HABOC model, slot-12 noise and gains
 .include "{netlist}"
 
 Vdda vdda_src 0 {{vdd}}
-Rdda vdda_src vdda_pad 2 noisy=0
-Cdda vdda_pad 0 10p
-Ldda vdda_pad vdda 1n
+Rdda vdda_src vdda 0.5 noisy=0
 Vddd vddd_src 0 {{vdd}}
-Rddd vddd_src vddd_pad 2 noisy=0
-Cddd vddd_pad 0 10p
-Lddd vddd_pad vddd 1n
+Rddd vddd_src vddd 0.5 noisy=0
 Vfast  fast  0 {{vdd}}
 Vfastb fastb 0 0
 

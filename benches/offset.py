@@ -17,7 +17,7 @@ from pathlib import Path
 
 import measure
 
-SEARCH_MV = 10.0
+SEARCH_MV = 20.0
 SPAN_MV = 1.0
 RESOLUTION_MV = 0.02
 
@@ -47,13 +47,9 @@ DECK = """HABOC residual offset, one sample
 
 .param lowpower=0 slot=6.25n edge=50p
 Vdda vdda_src 0 {{vdd}}
-Rdda vdda_src vdda_pad 2
-Cdda vdda_pad 0 10p
-Ldda vdda_pad vdda 1n
+Rdda vdda_src vdda 0.5
 Vddd vddd_src 0 {{vdd}}
-Rddd vddd_src vddd_pad 2
-Cddd vddd_pad 0 10p
-Lddd vddd_pad vddd 1n
+Rddd vddd_src vddd 0.5
 
 * ----------------------------------------------------------------------------
 * Sequencer outputs from slot 9

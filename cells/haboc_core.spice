@@ -43,7 +43,7 @@ XFB b b1 nbias vdda vss haboc_follower
 * both halves are close to threshold, so the NMOS use L = 0.5 um for its lower threshold.
 * Their A and B sides are the ports sa and sb, which the channel ties to A and B and the
 * loop testbench opens.
-XS5N e azs  sa vss  sg13_lv_nmos w=4u l=0.5u  ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ settles E on 0.55 pF within auto-zero at slow_cold
+XS5N e azs  sa vss  sg13_lv_nmos w=4u l=0.5u  ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ settles E on about 0.4 pF within auto-zero at slow_cold
 XS5P e azsb sa vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ as the NMOS half
 XS6N f azs  sb vss  sg13_lv_nmos w=4u l=0.5u  ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ as S5
 XS6P f azsb sb vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u $ as S5

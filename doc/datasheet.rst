@@ -224,7 +224,7 @@ Only the core is drawn. The table below gives each block's device area (MOS
 W L, rppd and cap_cmim bodies) and the footprint of its kit standard cells,
 from ``sizing/area.py`` on the cells of this commit. For the blocks that are not
 drawn, the drawn area is an estimate that scales their device area by the
-drawn core's ratio of layout to devices (5.79) and adds the standard cells; it
+drawn core's ratio of layout to devices (8.74) and adds the standard cells; it
 is not a layout. The sequencer's figures come from the stock OpenROAD flow
 (section 10): its standard cells and the core area of the routed block at 35 %
 utilization.
@@ -232,14 +232,18 @@ utilization.
 ==============  =======  ===========  ==========  ========================
 Block           Devices  Device, um2  Cells, um2  Drawn, um2
 ==============  =======  ===========  ==========  ========================
-haboc_core      35       1832         0           10611 (drawn)
-haboc_bias      17       758          0           about 4400
-haboc_ladder    340      1062         229         about 6400
-haboc_restorer  10       2            15          about 25
+haboc_core      39       1689         0           14769 (drawn)
+haboc_bias      17       757          0           about 6600
+haboc_ladder    340      1062         229         about 9500
+haboc_restorer  10       2            15          about 30
 haboc_srlatch   3        0            24          about 24
-haboc_drivers   52       4            343         about 365
+haboc_drivers   52       4            343         about 376
+haboc_decap     18       19757        0           about 13300
 haboc_seq       181      0            3075        7265 (placed and routed)
 ==============  =======  ===========  ==========  ========================
+
+The decoupling's estimate counts its cap_cmim plates above the MOS
+capacitors, since the two use different layers.
 
 9 Layout
 --------
@@ -248,8 +252,10 @@ The core (Gm1, Gm2, the followers, the switches, C1 C2 and the tap hold
 capacitor) is drawn by ``layout/haboc_core.py`` with gdstk from the kit's
 PCells. Its halves are mirror images about EQ, M1 M2 and the C1 C2 units are in
 common centroid, M3 M4 and the followers are interdigitated with dummy gates at
-the array ends, and every row sits in a tie ring. It measures 112.16 by
-94.61 um. It passes the kit's KLayout DRC, LVS by Magic and netgen in sign-off
+the array ends, and every row sits in a tie ring. No line that switches while
+E, F, P and Q float runs beside them (largest coupling 0.022 fF in the
+extraction), and the partner nets of each pair run apart. It measures 128.75 by
+114.71 um. It passes the kit's KLayout DRC, LVS by Magic and netgen in sign-off
 and the kit's KLayout LVS, and the project's own measurement of LU.b and the
 wide-metal spacing rules.
 

@@ -20,8 +20,9 @@ schematics. The model is compared with the transistors on the decision time at
 -----------
 
 The symbols below follow the design review. gm12 is gm1 + gm2, gm34 + gm78 is
-the sum of M3, M4, M7 and M8, gm56 the sum of the diode loads, K = (gm34 +
-gm78)/gm56, a the division from A - B to E - F through the followers and C1 C2,
+the sum of M3, M4, M7 and M8, gd56 the loads' differential conductance (the
+diode loads M5 M6 less the cross-coupled loads M5X M6X, gm56 - gm56x), K =
+(gm34 + gm78)/gd56, a the division from A - B to E - F through the followers and C1 C2,
 and A1 the gain from the input to A - B in slot 12.
 
 The residual offset is the sum of the terms in the table below, each named
@@ -40,7 +41,7 @@ positive input does, so it moves the trip point down.
      - -(dQ/C) (gm34 + gm78)/gm12
    * - ``offset_eq_opening``
      - E - F left at EQ's opening, while S9 S10 still close the loop
-     - -d (aK - 1)/(a gm12/gm56)
+     - -d (aK - 1)/(a gm12/gd56)
    * - ``offset_changeover``
      - S1 S2 change-over, E - F moved while E and F float
      - -Δ(E - F) (gm34 + gm78)/gm12
@@ -75,14 +76,14 @@ The decision time from the strobe (the 50 % point of the S9 S10 gate drive) to
 ``dout`` crossing vddd/2 is
 
     t = t0 + tau ln(V_restorer/(A1 |Vin - V_turn|)) + t_restorer + t_latch,
-    tau = C_A/(gm56 (aK - 1)),
+    tau = C_A/(gd56 (aK - 1)),
 
 where V_turn is the input at which the regeneration turns. The logarithm counts
 as zero once A1 |Vin - V_turn| passes V_restorer.
 
 The input noise is
 
-    v_n^2 = (v_out/A1)^2 + (sqrt(2kT/C) (aK - 1)/(a gm12/gm56))^2,
+    v_n^2 = (v_out/A1)^2 + (sqrt(2kT/C) (aK - 1)/(a gm12/gd56))^2,
 
 with v_out the rms noise of A - B that .noise gives in the slot-12 state,
 integrated from 1/(2π t_hold) to 1/(2 t_rise). t_hold runs from EQ's opening to
@@ -563,7 +564,7 @@ The stretch row's 300 uV is missed in the fast range at every corner. The noise
 budget of 200 uV (HABOC architecture, section 5) took Gm1 alone in the
 auto-zero state. In the
 slot-12 state M7 and M8 carry more current and M5 M6 less, so Gm2's noise reaches
-A and B at a lower gain A1, and the loop referral (aK - 1)/(a gm12/gm56) of the
+A and B at a lower gain A1, and the loop referral (aK - 1)/(a gm12/gd56) of the
 kT/C part is 1.8 rather than the budget's 1. Over the 8 samples at typical the
 fast-range figure ran from 431 to 438 uV.
 

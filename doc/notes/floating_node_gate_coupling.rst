@@ -33,9 +33,10 @@ eqs and eqsb to E and F by 0.93 and 0.49 fF. These capacitors added to the
 schematic core raise its share to 0.25, the extracted figure, while the
 extraction's couplings of E to A, F and Q added alone leave it at 0.09.
 
-Fix, not yet made: route x away from P and Q and the EQ gate lines away from E
-and F, or shield them, in ``layout/haboc_core.py``, so that the wiring adds
-little to the charge that S9 S10 and EQ put on the floating nodes as they open.
-The schematic figures above bound what that can recover; they still miss the
-row in three of four cases, through the same mechanism on the devices' own
-charge.
+Fix: the storage drops now leave each row on the side away from the gates,
+and E and P rise on Metal5 jumpers over supply shields, so every switching
+line couples at most 0.022 fF to E, F, P or Q in the extraction (own row
+``floating_coupling`` of ``signoff/core.toml``, note "Core layout"). The
+schematic figures above still missed the row through the same mechanism on
+the devices' own charge, which the cross-coupled loads remove (record
+"Residual offset, fast range", section 11).

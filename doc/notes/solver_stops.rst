@@ -43,12 +43,13 @@ supply nodes. Each case is listed with its cause and fix.
    with wcs passives stopped at 507.7 ns with a time step too small at vdda
    (run ``decide_base_ext``, extracted core). Cause: each deck fed vdda and
    vddd through 0.5 ohm from an ideal source with no capacitance on the node
-   beyond the devices' own, a time constant near 1 ps. Fix: every channel
-   testbench feeds both supplies through 2 ohm and 1 nH with 10 pF at the pad,
-   and the channel carries its own damped decoupling, ``haboc_decap``, with a
-   linear capacitor on each pin (note "Stiff supply node", which also records
-   the two stops that set the pad and pin capacitors). The same deck at the
-   same crossing then ran to its end (run ``decide_x3_ext``). The supply-step
+   beyond the devices' own, a time constant near 1 ps. Fix: the channel
+   carries its own damped decoupling, ``haboc_decap``, with a linear capacitor
+   on each pin, and the channel testbenches feed it from the chip's grid
+   through 0.5 ohm (note "Stiff supply node", which also records the stops
+   that set the pad and pin capacitors and why the channel testbenches carry
+   no inductor). The same deck at the same crossing then ran to its end (run
+   ``decide_x3_ext``, with the 2 ohm and 1 nH network of that time). The supply-step
    deck's damping resistor of 100 ohm across its inductor, which had been added
    against a ringing stop at fast_hot, is no longer needed with the decoupling
    in place and is removed, and its pad capacitor is 10 pF instead of the 1 pF

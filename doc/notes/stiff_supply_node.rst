@@ -13,18 +13,28 @@ and the solver could not follow it where the restorer and the latch switched.
 Earlier stops of the same kind at the analog supply node (``decide`` at fast_hot
 and fast_hot_low, ``delay`` at fast_hot_wcs) were avoided rather than mended.
 
-Fix: every channel testbench now feeds each supply pin the way a chip does,
-through the 2 ohm and 1 nH of the specification's supply-step row, and the
-channel carries its own decoupling, ``haboc_decap``. On each supply it places
-10 pF of cap_cmim on the pin and four MOS units of 10 pF, each behind 20 ohm of
-rppd. The 5 ohm of the four, about sqrt(1 nH / 40 pF), damps the resonance of
-the decoupling with the package inductance near 0.9 GHz, so the channel's own
-switching does not ring the supply. On the bench's side, 10 pF where the
-source's 2 ohm meets the inductor stands for the pad, its ESD clamp and the
-lead. The same network and cell are in every deck that builds the channel, from
-``haboc`` or from its blocks, including the supply-step testbench. The core's
-loop testbench (``core_loop.sp``) tests the drawn core alone with a fixture and
-keeps its source.
+Fix: the channel carries its own decoupling, ``haboc_decap``. On each supply it
+places 10 pF of cap_cmim on the pin and four MOS units of 10 pF, each behind
+20 ohm of rppd, whose 5 ohm together damp the decoupling's resonance with a
+package inductance. Every channel testbench feeds each pin through the chip's
+supply grid, 0.5 ohm from the source, so the pin is no longer a bare resistor
+node. The supply-step testbench feeds the channel through the 2 ohm and 1 nH
+that its row sets, with 10 pF where the source's 2 ohm meets the inductor for
+the pad, its ESD clamp and the lead. The core's loop testbench
+(``core_loop.sp``) tests the drawn core alone with a fixture and keeps its
+source.
+
+The channel testbenches carried the supply-step network at first, 2 ohm,
+10 pF and 1 nH in every deck. In the whole CI run of commit 696ea14 ``decide``
+then stopped with a time step too small at the pad node, at 1.308 us (typical)
+and at 10.02 us (slow_cold), as the restorer fired on a 1 mV decision. A hand
+run of the typical deck reproduced the stop, and passed the same point with
+0.5 ohm and no inductor, and also with 100 pF at the pad (runs
+``dstop/v0``, ``va`` and ``vb``). The inductor's resonance with the small pad
+capacitance was not traced further. A chip's bond wire lies beyond the chip's
+own decoupling, so the channel testbenches feed the pins from the grid, and
+only the supply-step testbench, whose row names the 2 ohm and 1 nH, keeps
+them.
 
 Two details of the network were set by runs that stopped:
 

@@ -116,7 +116,7 @@ runs of the startup and ladder testbenches.
 
 These figures are from the `startup` and `ladder` testbenches in the same CI run (schematic).
 
-The drawn core measures 112.16 by 94.61 um (10611 um2, the layout's bounding
+The drawn core measures 128.75 by 114.71 um (14769 um2, the layout's bounding
 box). The sequencer, placed and routed by the stock OpenROAD flow, has 181
 standard cells (32 flip-flops) in a core of 7265 um2 (flow testbench, CI run of
 commit 9727c01). The analog blocks other
@@ -171,7 +171,11 @@ about EQ, M1 M2 and the C1 C2 units are placed in common centroid, M3 M4 and the
 followers are interdigitated with dummy gates at the array ends, and every row
 sits in a tie ring. The storage nodes E, F, P and Q run next to a supply shield,
 away from the switch gates and the inputs, because they float from EQ's opening
-to the strobe. The core measures 112.16 by 94.61 um. Its floorplan, routing and
+to the strobe: no switching line couples more than 0.1 fF to them in the
+extraction (own row `floating_coupling` of `signoff/core.toml`, largest
+0.022 fF). The partner nets of each pair (A B, E F, A1 B1, P Q) run apart,
+because they move in opposite directions during regeneration. The core measures
+128.75 by 114.71 um. Its floorplan, routing and
 extracted capacitances are described in the note "Core layout".
 
 ![Core layout](doc/plots/layout_core.png)
