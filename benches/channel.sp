@@ -12,8 +12,10 @@ HABOC channel with its sequencer over a swept input
 
 Vdda  vdda_src 0 {vdd}
 Rdda  vdda_src vdda 0.5
+Cdda  vdda 0 100p
 Vddd  vddd_src 0 {vdd}
 Rddd  vddd_src vddd 0.5
+Cddd  vddd 0 100p
 Vrlo  vrlo_src 0 {vref_lo}
 Rrlo  vrlo_src vref_lo 10
 Vrhi  vrhi_src 0 {vref_hi}

@@ -13,8 +13,10 @@ HABOC strobe to decision at 10 mV overdrive
 
 Vdda  vdda_src 0 {vdd}
 Rdda  vdda_src vdda 0.5
+Cdda  vdda 0 100p
 Vddd  vddd_src 0 {vdd}
 Rddd  vddd_src vddd 0.5
+Cddd  vddd 0 100p
 Rrlo  vrlo_src vref_lo 10
 Rrhi  vrhi_src vref_hi 10
 Vclk  clk_src 0 pulse(0 {vdd} 0 100p 100p 3.0250n 6.2500n)

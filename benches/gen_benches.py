@@ -155,13 +155,18 @@ wrdata {name}.txt strobe tap v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(cod
 .end
 """
 
-# The chip's supply grid feeds each pin through 0.5 ohm, and the channel carries its
-# own decoupling. The bond wire's 1 nH lies beyond the chip's own decoupling, so only
-# the supply-step testbench, whose row sets 2 ohm and 1 nH, carries it.
+# The chip's supply rail feeds each pin through 0.5 ohm of grid with 100 pF of the
+# chip's own decoupling, and the channel carries its own decoupling. The bond wire's
+# 1 nH lies beyond the chip's decoupling, so only the supply-step testbench, whose
+# row sets 2 ohm and 1 nH, carries it. With the 0.5 ohm alone the pin's time
+# constant was 5 ps, and the channel testbench stopped with a time step too small
+# at vdda.
 SUPPLIES = """Vdda  vdda_src 0 {vdd}
 Rdda  vdda_src vdda 0.5
+Cdda  vdda 0 100p
 Vddd  vddd_src 0 {vdd}
-Rddd  vddd_src vddd 0.5"""
+Rddd  vddd_src vddd 0.5
+Cddd  vddd 0 100p"""
 
 SAVES = "v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)"
 

@@ -10,8 +10,10 @@ HABOC storage loop gain in auto-zero, both ranges
 
 Vdda  vdda_src 0 {vdd}
 Rdda  vdda_src vdda 0.5
+Cdda  vdda 0 100p
 Vddd  vddd_src 0 {vdd}
 Rddd  vddd_src vddd 0.5
+Cddd  vddd 0 100p
 .param lowpower=0
 Vfast fast_src 0 {vdd*(1-lowpower)}
 Rfast fast_src fast 50

@@ -175,8 +175,10 @@ TRAN_DECK = """HABOC model, core transients
 .param lowpower=0 slot={slot} edge=50p
 Vdda vdda_src 0 {{vdd}}
 Rdda vdda_src vdda 0.5
+Cdda vdda 0 100p
 Vddd vddd_src 0 {{vdd}}
 Rddd vddd_src vddd 0.5
+Cddd vddd 0 100p
 
 * ----------------------------------------------------------------------------
 * Sequencer outputs from slot 9
@@ -501,8 +503,10 @@ RESTORER_DECK = """HABOC model, restorer levels
 
 Vdda vdda_src 0 {{vdd}}
 Rdda vdda_src vdda 0.5
+Cdda vdda 0 100p
 Vddd vddd_src 0 {{vdd}}
 Rddd vddd_src vddd 0.5
+Cddd vddd 0 100p
 Vren ren  0 {{vdd}}
 
 * A and B about the common mode of the strobe in the zero-input run
@@ -583,8 +587,10 @@ NOISE_DECK = """HABOC model, slot-12 noise and gains
 
 Vdda vdda_src 0 {{vdd}}
 Rdda vdda_src vdda 0.5 noisy=0
+Cdda vdda 0 100p
 Vddd vddd_src 0 {{vdd}}
 Rddd vddd_src vddd 0.5 noisy=0
+Cddd vddd 0 100p
 Vfast  fast  0 {{vdd}}
 Vfastb fastb 0 0
 

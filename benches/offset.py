@@ -48,8 +48,10 @@ DECK = """HABOC residual offset, one sample
 .param lowpower=0 slot=6.25n edge=50p
 Vdda vdda_src 0 {{vdd}}
 Rdda vdda_src vdda 0.5
+Cdda vdda 0 100p
 Vddd vddd_src 0 {{vdd}}
 Rddd vddd_src vddd 0.5
+Cddd vddd 0 100p
 
 * ----------------------------------------------------------------------------
 * Sequencer outputs from slot 9

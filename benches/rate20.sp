@@ -13,8 +13,10 @@ HABOC decisions at 20 MS/s from a 320 MHz clock
 
 Vdda  vdda_src 0 {vdd}
 Rdda  vdda_src vdda 0.5
+Cdda  vdda 0 100p
 Vddd  vddd_src 0 {vdd}
 Rddd  vddd_src vddd 0.5
+Cddd  vddd 0 100p
 Rrlo  vrlo_src vref_lo 10
 Rrhi  vrhi_src vref_hi 10
 Vclk  clk_src 0 pulse(0 {vdd} 0 100p 100p 1.4625n 3.1250n)

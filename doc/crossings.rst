@@ -94,21 +94,23 @@ block that changed.
 -----------------------------------
 
 ``decide`` at slow_cold_high stopped at 507.7 ns with a time step too small at
-vdda while its deck fed the supplies through 0.5 ohm from an ideal source (run
-``decide_base_ext``). Every channel testbench now feeds vdda and vddd through
-2 ohm and 1 nH, and the channel carries its own decoupling (note on the stiff
-supply node). The same testbench then ran to its end on 2026-12-26, with the
-extracted core and every other block as schematic (``signoff sim
-benches/crossings.toml decide --corner slow_cold_high``, run ``decide_x3_ext``).
-Its figures are given in the table below.
+vdda while its deck fed the supplies through 0.5 ohm from an ideal source with
+no capacitance on the node (run ``decide_base_ext``). The channel now carries
+its own decoupling (note on the stiff supply node). With every channel testbench
+feeding it through 2 ohm and 1 nH, the testbench ran to its end (run
+``decide_x3_ext``). With the final network, 0.5 ohm from the chip's grid onto
+the channel's decoupling, it ran to its end again on the changed core (run
+``dec_x_net``). Both runs used the extracted core and every other block as
+schematic (``signoff sim benches/crossings.toml decide --corner
+slow_cold_high``). Their figures are given in the table below.
 
-==============================  ==============
-Figure                          slow_cold_high
-==============================  ==============
-decide_1mv, wrong decisions     0 of 32
-1 mV decisions judged           16, 1.098 to
-                                1.101 mV
-CPU time, minutes               15.6
-==============================  ==============
+==============================  ===================  ===================
+Figure                          ``decide_x3_ext``    ``dec_x_net``
+==============================  ===================  ===================
+decide_1mv, wrong decisions     0 of 32              0 of 32
+1 mV decisions judged           16, 1.098 to         16, 1.097 to
+                                1.101 mV             1.102 mV
+CPU time, minutes               15.6                 not measured
+==============================  ===================  ===================
 
 The crossings of sections 2 to 4 were not run again with the new supply network.

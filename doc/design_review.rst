@@ -242,16 +242,21 @@ its fix or its run is not in place yet.
        to 300 mV against 6.22 ns before (schematic), because gm3 + gm7 fell from
        701 to 443 uS and the cross pair's gates load A and B.
      - risks decide_1mv at slow_cold on the extracted core and the delay margin
-     - See the record "Residual offset, fast range", section 12.
-     - decide at slow_cold on the extracted core.
+     - Gm1's tail at six units and Gm2's at seven, M3 M4 at L = 0.35 um, M7 M8 at
+       4 um, and partner nets apart in the layout (record "Residual offset,
+       fast range", section 12). The restorer's late firing in the low-power
+       range at slow_cold remains (record "Residual offset, low-power range").
+     - decide at every corner on the extracted core; delay_10mv.
    * - C2
      - During a 50 mV supply step down at the strobe (slow_cold, code 63), M1's
        VDS at 0.90 V common mode falls to 0.081 V against a saturation voltage of
        0.111 V, because the changed loads drop 28 mV more; A - B reaches 300 mV
        only 18.4 ns after the strobe.
      - risks supply_step at slow_cold, code 63
-     - See the record "Supply step".
-     - supply_step at slow_cold, code 63, both signs and both step times.
+     - None needed: supply_step, with trip points to 0.02 mV and steps from the
+       start of slot 12 to the strobe, gave 1.16 mV at slow_cold (CI run of
+       commit 696ea14, schematic) with the changed core.
+     - supply_step at every corner.
    * - C3
      - The headroom rule for M1 at 0.90 V (R12) now fails by up to 36 mV more
        than before at ss and ff, 105 C, 1.03 V.

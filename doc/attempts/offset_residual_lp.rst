@@ -169,3 +169,20 @@ typical and 0.032 at slow_cold on the nominal schematic core with a planted
 offset. The low-power bank now runs at 1.0 times the reference mirror, so the
 tails copy about 0.66 uA a unit, which pays for the two units added to Gm2's
 tail within the 20 uA limit.
+
+In the first whole run with the changed core (CI run of commit 696ea14,
+extracted core), the low-power range met the limit at typical (0.35 mV over 40
+samples) but not at slow_cold (2.47 mV over 39, mean +0.43 mV), where a few
+samples with small raw offsets came out at +1 to +3.7 mV. A hand run of sample
+34 (raw offset -3.5 mV, residual +3.69 mV, regeneration turning at -0.10 mV)
+at +1 mV showed the cause: A - B had regenerated to -443 mV by 1.5 slots after
+the strobe, but ``sn`` fell only after the end of slot 14. The loads leave the
+low side near 0.61 V after regeneration at slow_cold, so the restorer's
+detector PMOS on A has about 0.47 V of drive at -40 C and charges its node in
+tens of nanoseconds. With the four detector PMOS at 2 um the same case decided
+at 1.7 slots after the strobe, and at 4 um at 1.4 slots, but 2 um raised the
+supply current at typical to 146.3 uA (fast) and 21.07 uA (low-power), above
+both limits (run ``cur_r2``, extracted core), because the detectors conduct
+through every slot. That attempt was taken back. A restorer whose detectors
+draw current only while ``ren`` is high would afford the wider detectors; it
+is not built.
