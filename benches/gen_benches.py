@@ -141,7 +141,7 @@ XDUT vdda vddd 0 vin vref_lo vref_hi code5 code4 code3 code2 code1 code0 range c
 Cdout  dout  0 50f
 Cvalid valid 0 50f
 
-.options method=gear rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save {saves}

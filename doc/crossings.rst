@@ -98,9 +98,10 @@ vdda while its deck fed the supplies through 0.5 ohm from an ideal source with
 no capacitance on the node (run ``decide_base_ext``). The channel now carries
 its own decoupling (note on the stiff supply node). With every channel testbench
 feeding it through 2 ohm and 1 nH, the testbench ran to its end (run
-``decide_x3_ext``). With the final network, 0.5 ohm from the chip's grid onto
-the channel's decoupling, it ran to its end again on the changed core (run
-``dec_x_net``). Both runs used the extracted core and every other block as
+``decide_x3_ext``). With 0.5 ohm from the chip's grid onto the channel's
+decoupling it ran to its end again on the changed core (run ``dec_x_net``).
+The final network adds the chip's 100 pF at each pin, with which this crossing
+was not run again. Both runs used the extracted core and every other block as
 schematic (``signoff sim benches/crossings.toml decide --corner
 slow_cold_high``). Their figures are given in the table below.
 

@@ -244,3 +244,18 @@ now names the own row ``unit_current_fast`` of the operating-point testbench,
 which it also fails, in a few seconds. The whole run on a clean clone of
 commit 9727c01 then took 25 minutes of wall time and 187.4 core-minutes, with
 the faults at 11 seconds.
+
+6 After the changed core and supply network
+-------------------------------------------
+
+Three whole ``.ci/run`` runs on clean clones followed the core's change, each
+on 8 cores with other simulations on the machine. Commit 696ea14 took 28
+minutes and 212.7 core-minutes, with ``decide`` stopped early at two corners.
+Commit d14fade took 30 minutes and 217.4 core-minutes, with ``channel``
+stopped early. Commit 47ed2a7 took 28 minutes and 189.1 core-minutes, with
+``decide`` stopped early at slow_cold. The supply-step testbench, which now
+finds its largest shift to 0.02 mV, is the largest part (about 27 CPU-minutes
+a corner, run ``ss_sel_sc``), before the 80 offset samples at 0.02 mV. The
+channel testbenches now run at a relative tolerance of 1e-4, which an earlier
+measurement put at 1.8 times the cost of ``decide``, so the next whole run is
+expected above the budget of 200 core-minutes. It was not measured whole.

@@ -17,8 +17,8 @@ Fix: the channel carries its own decoupling, ``haboc_decap``. On each supply it
 places 10 pF of cap_cmim on the pin and four MOS units of 10 pF, each behind
 20 ohm of rppd, whose 5 ohm together damp the decoupling's resonance with a
 package inductance. Every channel testbench feeds each pin through the chip's
-supply grid, 0.5 ohm from the source, so the pin is no longer a bare resistor
-node. The supply-step testbench feeds the channel through the 2 ohm and 1 nH
+supply rail, 0.5 ohm of grid from the source with 100 pF of the chip's own
+decoupling at the pin, so the pin's time constant is about 55 ps. The supply-step testbench feeds the channel through the 2 ohm and 1 nH
 that its row sets, with 10 pF where the source's 2 ohm meets the inductor for
 the pad, its ESD clamp and the lead. The core's loop testbench
 (``core_loop.sp``) tests the drawn core alone with a fixture and keeps its
@@ -35,6 +35,29 @@ capacitance was not traced further. A chip's bond wire lies beyond the chip's
 own decoupling, so the channel testbenches feed the pins from the grid, and
 only the supply-step testbench, whose row names the 2 ohm and 1 nH, keeps
 them.
+
+With 0.5 ohm and the channel's own decoupling alone, the whole CI run of
+commit d14fade passed ``decide`` at every corner, but the channel testbench
+stopped at 604 ns at typical with a time step too small at vdda, whose time
+constant was then 5 ps (0.5 ohm on the pin's 10 pF). A hand run of its deck
+reproduced the stop, and passed the same point with 2 ohm in place of 0.5 ohm,
+with 100 pF beside the 0.5 ohm, and with 2 ohm, 100 pF and 1 nH (runs
+``cstop/c0`` to ``c3``). The channel testbenches therefore carry the chip's
+100 pF of rail decoupling at the pin.
+
+That did not settle it. In the whole CI run of commit 47ed2a7 ``decide``
+stopped at slow_cold at 1.51 us, again at vdda, and the crossing of the first
+paragraph stopped at 0.91 us (run ``dec_x_c3``). Hand runs of both decks
+stopped at the same points with the MOS units of the decoupling replaced by
+cap_cmim, with 2 ohm in place of the 0.5 ohm and 100 pF, and (``decide`` at
+slow_cold) with no decoupling at all (runs ``fin/dsc_0`` to ``dsc_2``,
+``dsc_c1``, ``dx_0`` to ``dx_2``, ``dx_c1``). No supply network removed every
+stop, so the supply network is not their only cause. With a relative tolerance
+of 1e-4, as the offset, supply-step and loop testbenches already use, the same
+decks passed each of those points (runs ``fin/dsc_0_rt``, ``dx_0_rt`` and
+``cstop/c3_rt``), and the channel testbenches now run at it. What makes the
+solver lose the step where the restorer fires, at the default tolerance, is
+not traced; the tighter tolerance costs CPU time (record "CI cost").
 
 Two details of the network were set by runs that stopped:
 

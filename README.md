@@ -28,56 +28,64 @@ offsets of both stages are stored at the output.
 ## 2 Results
 
 The figures below were printed by one whole run of `.ci/run` on a clean clone of
-commit 9727c01 on 2026-12-26 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
-OPEN, every failure on the pending list). In that run the core is simulated from
-its extracted layout and every other block from its schematic; the source column
-says which rows that touches. The corner is the one where the figure is worst;
-"all" means typical, slow_cold and fast_hot.
+commit 47ed2a7 on 2026-12-26 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
+FAIL: `decide` stopped at slow_cold with a time step too small at vdda, 1.51 us
+into its run). The commit after it sets a relative tolerance of 1e-4 in the
+channel testbenches, which passed that point and the other stops met on the
+way (note "Stiff supply node"); it was not run whole here. In that run the core
+is simulated from its extracted layout and every other block from its
+schematic. The corner is the one where the figure is worst; "all" means
+typical, slow_cold and fast_hot.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| `decide_1mv` | 0 wrong decisions | 0 of 32 at each corner; 16 decisions of 1.08 to 1.12 mV judged at each | all | extracted core | met |
+| `decide_1mv` | 0 wrong decisions | 0 of 32 at typical and fast_hot, 16 decisions of 1.10 mV judged at each; stopped at slow_cold (0 of 32 in the run of commit d14fade, 1.089 to 1.107 mV) | all | extracted core | not measured at slow_cold |
 | `function_typical` | 0 wrong decisions | 0 of 28 | typical | extracted core | met |
-| `delay_10mv` | at most 15 ns | 6.40 ns (6.28 ns the other sign) | slow_cold | extracted core | met |
-| `rate_20msps` (stretch) | 0 wrong decisions | 5 of 15 | typical | extracted core | missed, stretch row |
-| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | 8.94 mV (mean +1.49, sigma 2.48); 5.65 mV at typical (mean +0.75, sigma 1.63) | slow_cold | extracted core | pending |
-| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | 7.11 mV (mean +0.63, sigma 2.16); 4.08 mV at typical (mean +0.15, sigma 1.31) | slow_cold | extracted core | pending |
-| `offset_raw` (printed only) | none | 19.3 mV at slow_cold and 16.2 mV at typical (mean and 3 sigma of 40) | | extracted core | printed |
-| `supply_step` | at most 2 mV | 1.9977 mV (fast range, code 0, a step up at the strobe; 0.2 mV search resolution); 0.81 mV typical, 0.35 mV fast_hot | slow_cold | schematic | met |
-| `current_fast` | at most 140 uA | 123.9 uA | typical | schematic blocks, extracted core | met |
-| `current_lp` | at most 20 uA | 19.15 uA | typical | schematic blocks, extracted core | met |
-| `storage_loop_pm` | at least 45 deg | 104.8 deg (low-power range); 117.3 deg typical | fast_hot | extracted core | met |
+| `delay_10mv` | at most 15 ns | 6.86 ns (6.54 ns the other sign) | slow_cold | extracted core | met |
+| `rate_20msps` (stretch) | 0 wrong decisions | 6 of 15 | typical | extracted core | missed, stretch row |
+| `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | 3.59 mV (mean +1.10, sigma 0.83); 1.26 mV at typical (mean +0.32, sigma 0.31) | slow_cold | extracted core | pending |
+| `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | 10.21 mV (mean +0.91, sigma 3.10), 2.47 mV without sample 36; 0.35 mV at typical (mean +0.11, sigma 0.08) | slow_cold | extracted core | pending |
+| `offset_raw` (printed only) | none | 22.4 mV at slow_cold and 20.3 mV at typical (mean and 3 sigma of 40) | | extracted core | printed |
+| `supply_step` | at most 2 mV | 1.16 mV (fast range, code 0, trip points to 0.02 mV); 0.43 mV typical, 0.25 mV fast_hot | slow_cold | schematic | met |
+| `current_fast` | at most 140 uA | 134.3 uA | typical | schematic blocks, extracted core | met |
+| `current_lp` | at most 20 uA | 19.41 uA | typical | schematic blocks, extracted core | met |
+| `storage_loop_pm` | at least 45 deg | 100.1 deg (low-power range) | slow_cold | extracted core | met |
 | `bias_start` | 0.95 to 1.05 | 0.9999 to 1.0001 | all | schematic | met |
 | `bias_start_current` | at least 0.1 uA | 0.320 uA | slow_cold | schematic | met |
-| `model_delay` | at most 20 % | 2.64 % (model 4.80 ns, transistors 4.67 ns at +10 mV) | typical | model against the extracted core | met |
-| `model_noise` (stretch) | at most 300 uV | 351 to 533 uV, estimate from .noise | fast_hot | model | missed, stretch row |
-| `sequencer_bench` | 0 failed checks | 0 of 3,919,101 | | RTL in Icarus Verilog | met |
-| `sequencer_reset` | 0 unknown outputs | 0 (43,272 checks) | | RTL in Icarus Verilog | met |
+| `model_delay` | at most 20 % | 3.13 % | typical | model against the extracted core | met |
+| `model_noise` (stretch) | at most 300 uV | 359 to 582 uV, estimate from .noise | fast_hot | model | missed, stretch row |
+| `sequencer_bench` | 0 failed checks | 0 | | RTL in Icarus Verilog | met |
+| `sequencer_reset` | 0 unknown outputs | 0 | | RTL in Icarus Verilog | met |
 | `flow_violations` | 0 | 0 (routing DRC and antenna) | | routed sequencer | met |
-| `flow_slack` | at least 0 ns | 0.074 ns (hold, fast corner); setup 0.370 ns at slow | slow and fast, 5 % derate | routed sequencer | met |
+| `flow_slack` | at least 0 ns | 0.074 ns (hold, fast corner) | slow and fast, 5 % derate | routed sequencer | met |
 | `eq_to_cross_gap` (own) | 200 to 600 ps | 294 to 455 ps | fast_hot to slow_cold | schematic | met |
 | `driver_timing` (own) | 0 gaps out of bounds | 0 | all | schematic | met |
 | `tap_settling` (own) | at most 6.6 kohm | 3.88 kohm | slow_cold | schematic | met |
-| `core_loop_pm` (core, own) | at least 45 deg | 103.1 deg | fast_hot | extracted core alone | met |
+| `core_loop_pm` (core, own) | at least 45 deg | met | all | extracted core alone | met |
+| `floating_coupling` (core, own) | at most 0.1 fF | 0.022 fF | | extracted core | met |
 | `bias_start_crossing` (own) | 0.95 to 1.05 | met | ss, 1.08 V, -40 C, bcs | schematic | met |
-| `unit_current_fast` (own) | 4.0 to 6.3 uA | 5.26 uA | typical | schematic | met |
-| planted fault `startup_cut` | caught by `bias_start` | caught | | schematic | met |
-| planted fault `caps_swapped` | caught by the core's LVS | caught | | layout | met |
-| planted fault `eq_early` | caught by `sequencer_bench` | caught | | RTL | met |
-| planted fault `fast_bank_length` | caught by `unit_current_fast`; moves the model's delay | caught | | schematic | met |
+| `unit_current_fast` (own) | 4.0 to 6.3 uA | 5.31 uA | typical | schematic | met |
+| planted faults | each caught by its row | caught (startup_cut, caps_swapped, eq_early, fast_bank_length) | | | met |
 
-The residual offset keeps about 0.3 of each sample's offset before auto-zero,
-in both ranges. On the nominal core with a planted input offset, that share
-comes from EQ's common-mode step on E and F at its opening, which K carries onto
-A and B, and which the diode loads, unbalanced by the stored offset, turn into a
-differential error (record "Residual offset, fast range", section 10). The
-attempts at the missed rows are recorded in `doc/attempts/`, the crossing runs
-in the document "Corner crossings" under `doc/`, and the channel's figures at
-every corner in the datasheet "HABOC auto-zeroed comparator channel" under
-`doc/`.
+The core now has cross-coupled loads beside its diode loads, so A and B see a
+large common-mode and a small differential conductance, and a common-mode step
+of the floating nodes E and F barely reaches the decision (record "Residual
+offset, fast range", sections 11 and 12, and the document "Offset budget of the
+core"). On the nominal schematic core the share of a planted offset that
+survives auto-zero is 0.002 and 0.012 (fast and low-power, typical) and -0.011
+and 0.032 (slow_cold), against 0.19, 0.10, -0.02 and 0.28 before. At typical
+both offset rows are met on the extracted core. At slow_cold the extracted
+core regenerates more slowly, slot 11 leaves about 0.15 of the stored offset in
+the fast range, decisions near the trip point come late, and in the low-power
+range the restorer fires late, for one sample not before the deadline up to
++19.6 mV (record "Residual offset, low-power range"). The attempts at the
+missed rows are recorded in `doc/attempts/`, the crossing runs in the document
+"Corner crossings" under `doc/`, and the channel's figures at every corner in
+the datasheet "HABOC auto-zeroed comparator channel" under `doc/`.
 
-The plots below were drawn by `doc/plots/make_plots.py` from the files of the
-same run and of the model's records: every decision of the channel testbench at
+The first two plots below were drawn by `doc/plots/make_plots.py` from the
+files of the same run of commit 47ed2a7; the third comes from the model's
+records of the core before its loads changed and was not redrawn: every decision of the channel testbench at
 typical, the residual offset of each mismatch sample against its offset before
 auto-zero, and the decision time against overdrive from the model with the
 transistor decisions beside it.
