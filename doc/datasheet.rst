@@ -44,8 +44,10 @@ the core was simulated from its drawn and extracted layout with every other
 block from its schematic, "schematic" that every block was simulated from its
 schematic, and "model" that the figure comes from the channel's Python model
 (section 11). Unless a table says otherwise, the figures come from one whole run
-of ``.ci/run`` on a clean clone of commit 9727c01 on 2026-12-26, whose
-sign-off tables (``signoff run signoff/haboc.toml``) list every corner.
+of ``.ci/run`` on a clean clone of commit 47ed2a7 on 2026-12-26, whose
+sign-off tables (``signoff run signoff/haboc.toml``) list every corner. In that
+run ``decide`` stopped at slow_cold with a time step too small; the figure
+there comes from the run of commit d14fade.
 
 2 Pins
 ------
@@ -127,25 +129,24 @@ Figure                                         Limit         typical  slow_cold 
 =============================================  ============  =======  =========  ========  =========
 wrong decisions at 1 mV, both ranges           0 of 32       0        0          0         extracted
 wrong decisions, whole channel                 0 of 28       0        --         --        extracted
-strobe to dout at 10 mV, fast range, ns        at most 15    --       6.40       --        extracted
-residual offset, fast, mean and 3 sigma, mV    within +-2    5.65     8.94       --        extracted
-residual offset, low-power, mV                 within +-2    4.08     7.11       --        extracted
-offset before auto-zero, mean and 3 sigma, mV  printed only  16.2     19.3       --        extracted
-trip shift for a 50 mV supply step, mV         at most 2     0.81     1.998      0.35      schematic
-supply current, fast range, uA                 at most 140   123.9    --         --        extracted
-supply current, low-power range, uA            at most 20    19.15    --         --        extracted
-storage loop phase margin, deg                 at least 45   117.3    111.8      104.8     extracted
+strobe to dout at 10 mV, fast range, ns        at most 15    --       6.86       --        extracted
+residual offset, fast, mean and 3 sigma, mV    within +-2    1.26     3.59       --        extracted
+residual offset, low-power, mV                 within +-2    0.35     10.21      --        extracted
+offset before auto-zero, mean and 3 sigma, mV  printed only  20.3     22.4       --        extracted
+trip shift for a 50 mV supply step, mV         at most 2     0.43     1.16       0.25      schematic
+supply current, fast range, uA                 at most 140   134.3    --         --        extracted
+supply current, low-power range, uA            at most 20    19.41    --         --        extracted
+storage loop phase margin, deg                 at least 45   103.3    100.1      103.1     extracted
 bias start, current over live point            0.95 to 1.05  1.0000   0.9999     1.0000    schematic
 reference current after start, uA              at least 0.1  0.489    0.320      0.734     schematic
-wrong decisions at 20 MS/s (stretch)           0 of 15       5        --         --        extracted
+wrong decisions at 20 MS/s (stretch)           0 of 15       6        --         --        extracted
 =============================================  ============  =======  =========  ========  =========
 
-The residual offset rows are missed (section 5). The current rows exclude the
+The residual offset rows are met at typical and missed at slow_cold (section 5). The current rows exclude the
 logic and the string's reference current. Where a row's limit comes from the
 specification, the specification sets its corners; the decision time is set at
 slow_cold and the supply current at typical. The supply-step figure at
-slow_cold is 1.9977 mV at a search resolution of 0.2 mV, so it meets its limit
-with no margin. The sign-off tables of this configuration label every figure
+slow_cold is found to 0.02 mV. The sign-off tables of this configuration label every figure
 "on the schematic", because the run mixes the extracted core with schematic
 blocks; the core's netlist in that run is the Magic extraction of its layout.
 
@@ -159,25 +160,21 @@ below gives the mean, sigma and the specification's figure, the absolute mean pl
 ====================  ========  =========  =======  ============
 Range, corner         Mean, mV  Sigma, mV  mean+3s  Limit
 ====================  ========  =========  =======  ============
-fast, typical         +0.75     1.63       5.65     2 mV, missed
-fast, slow_cold       +1.49     2.48       8.94     2 mV, missed
-low-power, typical    +0.15     1.31       4.08     2 mV, missed
-low-power, slow_cold  +0.63     2.16       7.11     2 mV, missed
+fast, typical         +0.32     0.31       1.26     2 mV, met
+fast, slow_cold       +1.10     0.83       3.59     2 mV, missed
+low-power, typical    +0.11     0.08       0.35     2 mV, met
+low-power, slow_cold  +0.91     3.10       10.21    2 mV, missed
 ====================  ========  =========  =======  ============
 
 The plot below shows each sample's residual offset against its offset before
 auto-zero (``doc/plots/make_plots.py`` from the offset files of the same run,
-extracted core). The residual keeps a share of the stored offset, about 0.3 at
-typical, in both ranges, which sets most of its spread. The attempts at these
-rows and the analysis of that share are recorded in "Residual offset, fast
-range" and "Residual offset, low-power range".
-
-The same testbench on the schematic core gives 2.89 mV (fast) and 1.29 mV
-(low-power) at typical and 2.71 and 2.96 mV at slow_cold over 40 samples
-(hand-run ``signoff sim`` of 2026-12-26, schematic). The drawn core's gate lines
-of S9 S10 and EQ couple onto P, Q, E and F, which raises the share that
-survives auto-zero from 0.10 to 0.26 in the low-power range at typical (note
-"Gate lines beside the floating nodes"); their rerouting is not made yet.
+extracted core). At typical the residual no longer follows the offset before
+auto-zero. At slow_cold the fast range keeps about 0.15 of it through slot
+11 and decides late near the trip point, and in the low-power range the
+restorer fires late, for sample 36 not before the deadline up to +19.6 mV.
+The design and the attempts are recorded in "Residual offset, fast range" and
+"Residual offset, low-power range", and the budget of each pair in "Offset
+budget of the core".
 
 .. image:: plots/offset.png
 
@@ -191,8 +188,8 @@ reference current flows from the reference pins and is given in section 7.
 ==================  ===========  =========  =========
 Range               Current, uA  Limit, uA  Source
 ==================  ===========  =========  =========
-fast (10 MS/s)      123.9        140        extracted
-low-power (1 MS/s)  19.15        20         extracted
+fast (10 MS/s)      134.3        140        extracted
+low-power (1 MS/s)  19.41        20         extracted
 ==================  ===========  =========  =========
 
 7 Reference and threshold string

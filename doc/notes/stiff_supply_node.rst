@@ -20,7 +20,7 @@ package inductance. Every channel testbench feeds each pin through the chip's
 supply rail, 0.5 ohm of grid from the source with 100 pF of the chip's own
 decoupling at the pin, so the pin's time constant is about 55 ps. The supply-step testbench feeds the channel through the 2 ohm and 1 nH
 that its row sets, with 10 pF where the source's 2 ohm meets the inductor for
-the pad, its ESD clamp and the lead. The core's loop testbench
+the pad, its ESD clamp and the package pin. The core's loop testbench
 (``core_loop.sp``) tests the drawn core alone with a fixture and keeps its
 source.
 
