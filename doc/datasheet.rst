@@ -89,6 +89,11 @@ Slots     S1 tap    S2 vin    S5 S6  S7 S8  S9 S10    EQ  State
 13 to 15  0         1         0      0      1         0   strobe, regeneration, restorer fires, valid in 15
 ========  ========  ========  =====  =====  ========  ==  =================================================
 
+``vin`` must hold its final value from the start of slot 11 until the strobe at
+the start of slot 13. A 250 mV step of ``vin`` during slot 11 makes the next
+1 mV decision wrong, while the same step at the start of slot 10 leaves it
+right (fast range, extracted core, ``vin`` from 100 ohm).
+
 3.2 Timing inside slot 12
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -146,7 +151,8 @@ The residual offset rows are met at typical and missed at slow_cold (section 5).
 logic and the string's reference current. Where a row's limit comes from the
 specification, the specification sets its corners; the decision time is set at
 slow_cold and the supply current at typical. The supply-step figure at
-slow_cold is found to 0.02 mV. The sign-off tables of this configuration label every figure
+slow_cold is found to 0.02 mV, for steps that start at the start of slot 12,
+3 ns before the strobe or at the strobe. The sign-off tables of this configuration label every figure
 "on the schematic", because the run mixes the extracted core with schematic
 blocks; the core's netlist in that run is the Magic extraction of its layout.
 

@@ -46,7 +46,7 @@ typical, slow_cold and fast_hot.
 | `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | 3.59 mV (mean +1.10, sigma 0.83); 1.26 mV at typical (mean +0.32, sigma 0.31) | slow_cold | extracted core | pending |
 | `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | 10.21 mV (mean +0.91, sigma 3.10), 2.47 mV without sample 36; 0.35 mV at typical (mean +0.11, sigma 0.08) | slow_cold | extracted core | pending |
 | `offset_raw` (printed only) | none | 22.4 mV at slow_cold and 20.3 mV at typical (mean and 3 sigma of 40) | | extracted core | printed |
-| `supply_step` | at most 2 mV | 1.16 mV (fast range, code 0, trip points to 0.02 mV); 0.43 mV typical, 0.25 mV fast_hot | slow_cold | schematic | met |
+| `supply_step` | at most 2 mV | 1.16 mV (fast range, code 0, trip points to 0.02 mV, for steps that start at the start of slot 12, 3 ns before the strobe or at the strobe); 0.43 mV typical, 0.25 mV fast_hot | slow_cold | schematic | met |
 | `current_fast` | at most 140 uA | 134.3 uA | typical | schematic blocks, extracted core | met |
 | `current_lp` | at most 20 uA | 19.41 uA | typical | schematic blocks, extracted core | met |
 | `storage_loop_pm` | at least 45 deg | 100.1 deg (low-power range) | slow_cold | extracted core | met |
@@ -165,6 +165,11 @@ Every decision runs 16 slots. In the fast range a slot is one period of the
 | 11 | 1 | 0 | 0 | 0 | 1 | 1 | zero-input state stored on C1 C2 |
 | 12 | 1 then 0 | 0 then 1 | 0 | 0 | 1 then 0 | 0 | EQ opens, then S9 S10, then S1, then S2 closes |
 | 13 to 15 | 0 | 1 | 0 | 0 | 1 | 0 | strobe, regeneration, restorer fires, valid in 15 |
+
+vin must hold its final value from the start of slot 11 until the strobe at the
+start of slot 13. A 250 mV step of vin during slot 11 makes the next 1 mV decision
+wrong, while the same step at the start of slot 10 leaves it right (fast range,
+extracted core, vin from 100 ohm).
 
 The order inside slot 12 is made by gate delays in `haboc_drivers`: S9 S10 open
 200 to 600 ps after EQ, S1 opens at least 100 ps later, and S2 closes at least
