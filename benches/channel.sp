@@ -71,11 +71,12 @@ Cvalid valid 0 50f
 .options method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x)
+save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.seqvalid)
 tran 1n 6525n
 let strobe = v(xdut.x)
+let slot15 = v(xdut.seqvalid)
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt strobe v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata channel.txt strobe slot15 v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -90,12 +90,13 @@ Cvalid valid 0 50f
 .options method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)
+save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr) v(xdut.seqvalid)
 tran 1n 14120.8n
 let strobe = v(xdut.x)
 let tap = v(xdut.thr)
+let slot15 = v(xdut.seqvalid)
 set wr_singlescale
 set wr_vecnames
-wrdata decide.txt strobe tap v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata decide.txt strobe tap slot15 v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -3,7 +3,7 @@
 # gen_benches.py
 # Writes the sequenced channel testbenches
 # ============================================================================
-"""Write decide.sp, delay.sp, rate20.sp and current.sp from their decision lists.
+"""Write decide.sp, decide_ends.sp, delay.sp, rate20.sp and current.sp from their decision lists.
 
 Each deck drives the whole channel with its sequencer. The script only works out the
 piecewise-linear pins from the sequencer's timing, so that every input changes in a
@@ -148,9 +148,10 @@ save {saves}
 tran 1n {stop:.1f}n
 let strobe = v(xdut.x)
 let tap = v(xdut.thr)
+let slot15 = v(xdut.seqvalid)
 {extra}set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt strobe tap v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0){columns}
+wrdata {name}.txt strobe tap slot15 v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0){columns}
 .endc
 .end
 """
@@ -168,7 +169,7 @@ Vddd  vddd_src 0 {vdd}
 Rddd  vddd_src vddd 0.5
 Cddd  vddd 0 100p"""
 
-SAVES = "v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr)"
+SAVES = "v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr) v(xdut.seqvalid)"
 
 
 def pairs(fast, code, shift=0.0, overdrive=1.1e-3, same=False):
@@ -192,6 +193,16 @@ def decide_cases():
     return cases
 
 
+def decide_ends_cases():
+    """The string ends and the raised references in the fast range, the string ends in
+    the low-power range: the cases that the crossings hold."""
+    lsb = 0.25 / LSB_STEPS
+    cases = [Case(True, 0, 0.25)]
+    cases += pairs(True, 0) + pairs(True, 63) + pairs(True, 63, shift=lsb)
+    cases += pairs(False, 0) + pairs(False, 63)
+    return cases
+
+
 def delay_cases():
     return [Case(True, 32, 0.25), Case(True, 32, -0.25), Case(True, 32, 0.01), Case(True, 32, -0.25), Case(True, 32, 0.25),
             Case(True, 32, -0.01), Case(True, 32, 0.25)]
@@ -212,6 +223,8 @@ def current_cases():
 BENCHES = {
     "decide": ("HABOC decisions at 1 mV after 250 mV, both ranges", "1 mV decisions at the string ends and middle",
                decide_cases, 6.25),
+    "decide_ends": ("HABOC decisions at 1 mV after 250 mV at the string ends, both ranges",
+                    "1 mV decisions at the string ends", decide_ends_cases, 6.25),
     "delay": ("HABOC strobe to decision at 10 mV overdrive", "Strobe to dout at 10 mV, fast range",
               delay_cases, 6.25),
     "rate20": ("HABOC decisions at 20 MS/s from a 320 MHz clock", "1 mV decisions from a 320 MHz clock",

@@ -100,11 +100,17 @@ def worst(values):
 @dataclasses.dataclass
 class Decision:
     strobe: float
+    slot15: float
+    end: float
     valid: float
     code: int
     threshold: float
     overdrive: float
     dout: int
+    at_rise: int = -1
+    at_fall: int = -1
+    width: float = math.nan
+    lead: float = math.nan
     tap_error: float = math.nan
 
     @property
@@ -112,29 +118,42 @@ class Decision:
         return int(self.overdrive > 0)
 
 
-def decisions(table, vdd, code_names, strobe="strobe", valid="valid", dout="dout", vin="vin",
-              vref_lo="vref_lo", vref_hi="vref_hi", tap=None, before=0.0):
-    """Every decision that valid marks, judged against the code written before the previous valid.
+def decisions(table, vdd, code_names, strobe="strobe", slot15="slot15", valid="valid", dout="dout", vin="vin",
+              vref_lo="vref_lo", vref_hi="vref_hi", tap=None, before=0.0, settle=0.05e-9, width=1e-9):
+    """Every decision of the sequencer, judged on dout as the valid pin presents it.
 
-    The sequencer takes the code pins at the edge that raises valid and applies them at the
-    next slot 0, so decision n uses the pins as they stood at valid n - 1. The first decision
-    has no such code and is left out. The input, references and tap are read a time before
-    the strobe's 50 % point, given in s.
+    Each decision is framed by the sequencer's slot 15 (slot15 high). The code pins are
+    taken at the slot-15 edge of the decision before, so the first decision has no code
+    and is left out. The input, references and tap are read a time before the strobe's
+    50 % point, given in s. dout is read settle after valid rises and settle before it
+    falls, and both must agree; a decision whose valid does not rise within its slot 15
+    or is narrower than width has dout -1, as has one whose dout moves while valid is
+    high. lead is the time by
+    which dout's last edge before valid falls comes ahead of valid's rise, negative when
+    dout moves after valid has risen, and nan when dout did not move.
     """
     time = column(table, "time")
     half = vdd / 2
     strobes = crossings(time, column(table, strobe), half, "rise")
-    valids = crossings(time, column(table, valid), half, "rise")
-    ends = crossings(time, column(table, valid), half, "fall")
-    if len(valids) < 2:
-        raise MeasureError("fewer than two valid pulses in the waveform")
+    frames = crossings(time, column(table, slot15), half, "rise")
+    frame_ends = crossings(time, column(table, slot15), half, "fall")
+    rises = crossings(time, column(table, valid), half, "rise")
+    falls = crossings(time, column(table, valid), half, "fall")
+    level = column(table, dout)
+    edges = np.sort(np.concatenate((crossings(time, level, half, "rise"), crossings(time, level, half, "fall"))))
+    if len(frames) < 2:
+        raise MeasureError("fewer than two slot-15 pulses in the waveform")
     bits = [column(table, name) for name in code_names]
     found = []
-    for previous, now in zip(valids[:-1], valids[1:]):
+    for previous, now in zip(frames[:-1], frames[1:]):
         earlier = strobes[(strobes > previous) & (strobes < now)]
         if len(earlier) == 0:
-            raise MeasureError(f"no strobe between the valid pulses at {previous:.4g} and {now:.4g} s")
+            raise MeasureError(f"no strobe between the slot-15 pulses at {previous:.4g} and {now:.4g} s")
         moment = earlier[-1]
+        later = frame_ends[frame_ends > now]
+        if len(later) == 0:
+            raise MeasureError(f"the slot-15 pulse at {now:.4g} s does not end in the waveform")
+        end = later[0]
         code = 0
         for bit in bits:
             code = 2 * code + int(value_at(time, bit, previous) > half)
@@ -143,13 +162,32 @@ def decisions(table, vdd, code_names, strobe="strobe", valid="valid", dout="dout
         high = value_at(time, column(table, vref_hi), sample)
         threshold = low + code * (high - low) / 2 ** len(bits)
         overdrive = value_at(time, column(table, vin), sample) - threshold
-        after = ends[ends > now]
-        if len(after) == 0:
-            raise MeasureError(f"the valid pulse at {now:.4g} s does not end in the waveform")
-        level = value_at(time, column(table, dout), (now + after[0]) / 2)
         error = value_at(time, column(table, tap), sample) - threshold if tap else math.nan
-        found.append(Decision(moment, now, code, threshold, overdrive, int(level > half), error))
+        one = Decision(moment, now, end, math.nan, code, threshold, overdrive, -1, tap_error=error)
+        # valid is gated by slot 15, so it rises inside it; its fall follows slot 15's
+        inside = rises[(rises >= now) & (rises < end)]
+        if len(inside) > 0:
+            one.valid = inside[0]
+            after = falls[falls > one.valid]
+            if len(after) == 0:
+                raise MeasureError(f"the valid pulse at {one.valid:.4g} s does not end in the waveform")
+            one.width = after[0] - one.valid
+            one.at_rise = int(value_at(time, level, one.valid + settle) > half)
+            one.at_fall = int(value_at(time, level, max(after[0] - settle, one.valid)) > half)
+            if one.at_rise == one.at_fall and one.width >= width:
+                one.dout = one.at_rise
+            moved = edges[(edges > moment) & (edges < after[0])]
+            if len(moved) > 0:
+                one.lead = one.valid - moved[-1]
+        found.append(one)
     return found
+
+
+def describe(one):
+    """How a wrong decision was presented on dout."""
+    if math.isnan(one.valid):
+        return "no valid in slot 15"
+    return f"dout {one.at_rise} when valid rises, {one.at_fall} before it falls, valid {one.width * 1e9:.2f} ns wide"
 
 
 def count_errors(found, resolution=1e-3):
@@ -182,6 +220,8 @@ def delays(table, found, vdd, overdrive, dout="dout"):
         raise MeasureError(f"no decision with an overdrive of {overdrive * 1e3:g} mV")
     result = []
     for one in found:
+        if math.isnan(one.valid):
+            raise MeasureError(f"the decision strobed at {one.strobe * 1e9:.2f} ns has no valid pulse")
         edges = crossings(time, level, vdd / 2, "rise" if one.overdrive > 0 else "fall")
         inside = edges[(edges > one.strobe) & (edges < one.valid)]
         if len(inside) == 0:
@@ -192,11 +232,11 @@ def delays(table, found, vdd, overdrive, dout="dout"):
 
 
 def decision_average(table, found, name, first, count):
-    """Average of a vector over count whole decisions, from the valid pulse before decision first."""
+    """Average of a vector over count whole decisions, from the slot 15 before decision first."""
     if first < 1 or first + count > len(found):
         raise MeasureError(f"decisions {first} to {first + count - 1} are not all in the waveform")
     time = column(table, "time")
-    return average(time, column(table, name), found[first - 1].valid, found[first + count - 1].valid)
+    return average(time, column(table, name), found[first - 1].slot15, found[first + count - 1].slot15)
 
 
 # ----------------------------------------------------------------------------
@@ -508,6 +548,11 @@ def main(arguments=None):
     # The strobe's own edge kicks vin by up to 0.25 mV through Gm1 within 1 ns, so the
     # input is read before that edge, where S2's kick has settled.
     parser.add_argument("--before", type=float, default=0.5e-9, help="read the input this long before the strobe, in s")
+    # A host takes dout on valid's rising edge, so dout is read just after that edge
+    parser.add_argument("--settle", type=float, default=0.05e-9,
+                        help="read dout this long after valid rises and before it falls, in s")
+    # A host clocked by valid needs a whole pulse; a runt counts as a wrong decision
+    parser.add_argument("--width", type=float, default=1e-9, help="narrowest valid pulse that counts, in s")
     parser.add_argument("--window", default="", help="errors: low,high overdrive of the small decisions, in V")
     options = parser.parse_args(arguments)
     window = None
@@ -527,21 +572,26 @@ def main(arguments=None):
             print(f"crossing_{name}_mhz = {at / 1e6:.4f}")
             print(f"pm_deg = {margin:.3f}")
         return
-    found = decisions(table, options.vdd, CODE_PINS, tap="tap" if "tap" in table else None, before=options.before)
+    found = decisions(table, options.vdd, CODE_PINS, tap="tap" if "tap" in table else None, before=options.before,
+                      settle=options.settle, width=options.width)
     if options.what == "decisions":
-        print(f"{'strobe ns':>10s} {'code':>4s} {'threshold V':>11s} {'overdrive mV':>12s} {'dout':>4s}  judged")
+        print(f"{'strobe ns':>10s} {'code':>4s} {'threshold V':>11s} {'overdrive mV':>12s} {'dout':>4s} {'lead ns':>8s}  judged")
         for one in found:
             judged = "yes" if abs(one.overdrive) >= options.resolution else "no"
-            verdict = "" if judged == "no" or one.dout == one.expected else "  wrong"
-            print(f"{one.strobe * 1e9:10.1f} {one.code:4d} {one.threshold:11.5f} {one.overdrive * 1e3:12.3f} {one.dout:4d}  {judged}{verdict}")
+            verdict = "" if judged == "no" or one.dout == one.expected else f"  wrong, {describe(one)}"
+            print(f"{one.strobe * 1e9:10.1f} {one.code:4d} {one.threshold:11.5f} {one.overdrive * 1e3:12.3f} "
+                  f"{one.dout:4d} {one.lead * 1e9:8.3f}  {judged}{verdict}")
         return
     if options.what == "errors":
         wrong, judged, bad = count_errors(found, options.resolution)
         for one in bad:
             print(f"wrong decision at {one.strobe * 1e9:.1f} ns: code {one.code}, "
-                  f"overdrive {one.overdrive * 1e3:.3f} mV, dout {one.dout}")
+                  f"overdrive {one.overdrive * 1e3:.3f} mV, {describe(one)}")
         print(f"errors = {wrong}")
         print(f"judged = {judged}")
+        leads = [one.lead for one in found if abs(one.overdrive) >= options.resolution and math.isfinite(one.lead)]
+        if leads:
+            print(f"lead_min_ns = {min(leads) * 1e9:.4f}")
         if "tap" in table:
             print(f"tap_error_mv = {worst(one.tap_error for one in found) * 1e3:.4f}")
         if window:

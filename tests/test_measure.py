@@ -106,11 +106,13 @@ def test_worst_of_nothing_fails():
 # Decisions
 # ----------------------------------------------------------------------------
 
-def decision_waveform(overdrives, douts, code=32, period=100e-9):
-    """A channel waveform with one decision per period, strobe at 80% and valid at 95%."""
+def decision_waveform(overdrives, douts, code=32, period=100e-9, dout_at=0.85, valid_at=0.95, no_valid=()):
+    """A channel waveform with one decision per period: strobe at 80 %, slot 15 from 95 %,
+    dout moving at dout_at and valid from valid_at to the period's end, or absent in the
+    decisions listed in no_valid."""
     step = 0.1e-9
     time = np.arange(0, period * len(overdrives) + period / 2, step)
-    strobe, valid, dout, vin = (np.zeros_like(time) for _ in range(4))
+    strobe, slot15, valid, dout, vin = (np.zeros_like(time) for _ in range(5))
     threshold = 0.65 + code * 0.25 / 64
     level = 0
     for index, (overdrive, bit) in enumerate(zip(overdrives, douts)):
@@ -118,11 +120,13 @@ def decision_waveform(overdrives, douts, code=32, period=100e-9):
         inside = (time >= start) & (time < start + period)
         vin[inside] = threshold + overdrive
         strobe[(time >= start + 0.8 * period) & (time < start + period)] = VDD
-        valid[(time >= start + 0.95 * period) & (time < start + period)] = VDD
-        dout[(time >= start + 0.85 * period) & (time < start + 0.85 * period + period)] = VDD * bit
+        slot15[(time >= start + 0.95 * period) & (time < start + period)] = VDD
+        if index not in no_valid:
+            valid[(time >= start + valid_at * period) & (time < start + period)] = VDD
+        dout[(time >= start + dout_at * period) & (time < start + dout_at * period + period)] = VDD * bit
         level = bit
-    dout[time >= period * len(overdrives) + 0.85 * period] = VDD * level
-    columns = {"time": time, "strobe": strobe, "valid": valid, "dout": dout, "vin": vin,
+    dout[time >= period * len(overdrives) + dout_at * period] = VDD * level
+    columns = {"time": time, "strobe": strobe, "slot15": slot15, "valid": valid, "dout": dout, "vin": vin,
                "vref_lo": np.full_like(time, 0.65), "vref_hi": np.full_like(time, 0.90)}
     for bit in range(6):
         columns[f"code{bit}"] = np.full_like(time, VDD * (code >> bit & 1))
@@ -132,7 +136,7 @@ def decision_waveform(overdrives, douts, code=32, period=100e-9):
 def test_decisions_are_judged_against_the_code():
     table = decision_waveform([2e-3, -2e-3, 5e-3, -0.5e-3], [1, 0, 0, 1])
     found = measure.decisions(table, VDD, measure.CODE_PINS)
-    # the first decision has no earlier valid, so it is left out
+    # the first decision has no earlier slot 15, so it is left out
     assert [one.overdrive for one in found] == pytest.approx([-2e-3, 5e-3, -0.5e-3], abs=1e-9)
     assert [one.code for one in found] == [32, 32, 32]
     wrong, judged, bad = measure.count_errors(found)
@@ -147,10 +151,78 @@ def test_swapped_sign_is_an_error():
     assert (wrong, judged) == (2, 2)
 
 
-def test_decisions_need_two_valid_pulses():
+def test_decisions_need_two_slot15_pulses():
     table = decision_waveform([2e-3], [1])
     with pytest.raises(measure.MeasureError):
         measure.decisions(table, VDD, measure.CODE_PINS)
+
+
+def test_decisions_need_the_slot15_vector():
+    table = decision_waveform([2e-3, -2e-3, 2e-3], [1, 0, 1])
+    del table["slot15"]
+    with pytest.raises(measure.MeasureError):
+        measure.decisions(table, VDD, measure.CODE_PINS)
+
+
+# dout moves 0.5 ns after valid rises, or 0.3 ns before it falls: right in the middle of
+# the pulse, wrong for a host that takes dout on valid's edge
+@pytest.mark.parametrize("dout_at", [0.955, 0.997])
+def test_dout_moving_while_valid_is_high_is_an_error(dout_at):
+    table = decision_waveform([-0.25, 1.1e-3, 0.25, -1.1e-3], [0, 1, 1, 0], dout_at=dout_at)
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    wrong, judged, bad = measure.count_errors(found)
+    # the 250 mV decision keeps dout at 1 and stays right
+    assert (wrong, judged) == (2, 3)
+    assert [one.overdrive for one in bad] == pytest.approx([1.1e-3, -1.1e-3], abs=1e-9)
+    assert all(one.at_rise != one.at_fall for one in bad)
+
+
+def test_lead_of_dout_ahead_of_valid():
+    early = measure.decisions(decision_waveform([-0.25, 1.1e-3, -0.25], [0, 1, 0]), VDD, measure.CODE_PINS)
+    late = measure.decisions(decision_waveform([-0.25, 1.1e-3, -0.25], [0, 1, 0], dout_at=0.955), VDD,
+                             measure.CODE_PINS)
+    # dout moves at 85 % and valid rises at 95 % of 100 ns: 10 ns ahead; at 95.5 %, 0.5 ns behind
+    assert [one.lead for one in early] == pytest.approx([10e-9, 10e-9], abs=0.2e-9)
+    assert [one.lead for one in late] == pytest.approx([-0.5e-9, -0.5e-9], abs=0.2e-9)
+
+
+def test_valid_that_follows_dout_later_in_slot15_is_right():
+    # valid rises 2 ns into slot 15, 0.5 ns after dout
+    table = decision_waveform([-0.25, 1.1e-3, 0.25, -1.1e-3], [0, 1, 1, 0], dout_at=0.965, valid_at=0.97)
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    assert measure.count_errors(found)[:2] == (0, 3)
+    assert [one.valid - one.slot15 for one in found] == pytest.approx([2e-9] * 3, abs=0.2e-9)
+
+
+def test_decision_without_valid_is_an_error_and_keeps_the_others():
+    table = decision_waveform([-0.25, 1.1e-3, 0.25, -1.1e-3, 0.25], [0, 1, 1, 0, 1], no_valid=(2,))
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    wrong, judged, bad = measure.count_errors(found)
+    assert (wrong, judged) == (1, 4)
+    assert bad[0].overdrive == pytest.approx(0.25) and measure.describe(bad[0]) == "no valid in slot 15"
+    assert [one.overdrive for one in found] == pytest.approx([1.1e-3, 0.25, -1.1e-3, 0.25], abs=1e-9)
+
+
+# valid rises 0.6 ns before the end of its 100 ns decision: a runt for a host clocked by it
+def test_runt_valid_is_an_error():
+    table = decision_waveform([-0.25, 1.1e-3, 0.25, -1.1e-3], [0, 1, 1, 0], dout_at=0.99, valid_at=0.994)
+    found = measure.decisions(table, VDD, measure.CODE_PINS)
+    wrong, judged, bad = measure.count_errors(found)
+    assert (wrong, judged) == (3, 3)
+    assert [one.width for one in found] == pytest.approx([0.6e-9] * 3, abs=0.15e-9)
+    assert all(one.at_rise == one.at_fall == one.expected for one in bad)
+    # the same pulse passes against a narrower bound
+    assert measure.count_errors(measure.decisions(table, VDD, measure.CODE_PINS, width=0.3e-9))[0] == 0
+
+
+def test_errors_command_reports_late_dout(tmp_path, capsys):
+    path = write_table(tmp_path / "decide.txt", decision_waveform([0.25, -1.1e-3, 0.25, -1.1e-3], [1, 0, 1, 0],
+                                                                  dout_at=0.96))
+    measure.main(["errors", str(path), "--vdd", "1.2", "--window", "1.0e-3,1.2e-3"])
+    out = capsys.readouterr().out
+    # the 250 mV decision after each small one moves dout late as well
+    assert "errors = 3" in out and "dout 1 when valid rises, 0 before it falls, valid 5.00 ns wide" in out
+    assert "lead_min_ns = -1.0" in out
 
 
 def test_small_decisions_inside_the_window_pass():

@@ -1,0 +1,96 @@
+HABOC decisions at 1 mV after 250 mV at the string ends, both ranges
+* ============================================================================
+* decide_ends.sp
+* 1 mV decisions at the string ends
+* ============================================================================
+* Written by benches/gen_benches.py; edit the script, not this file.
+
+.include $ROOT/cells/haboc.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, references, clock and reset
+* ----------------------------------------------------------------------------
+
+Vdda  vdda_src 0 {vdd}
+Rdda  vdda_src vdda 0.5
+Cdda  vdda 0 100p
+Vddd  vddd_src 0 {vdd}
+Rddd  vddd_src vddd 0.5
+Cddd  vddd 0 100p
+Rrlo  vrlo_src vref_lo 10
+Rrhi  vrhi_src vref_hi 10
+Vclk  clk_src 0 pulse(0 {vdd} 0 100p 100p 3.0250n 6.2500n)
+Rclk  clk_src clk 50
+Vrst  rst_src 0 pwl(0 0 5.10n 0 5.20n {vdd})
+Rrst  rst_src rst_n 50
+Rrng  rng_src range 50
+Rc5   c5_src code5 50
+Rc4   c4_src code4 50
+Rc3   c3_src code3 50
+Rc2   c2_src code2 50
+Rc1   c1_src code1 50
+Rc0   c0_src code0 50
+Rin   vin_src vin 1k
+
+* ----------------------------------------------------------------------------
+* Decisions
+* ----------------------------------------------------------------------------
+
+Vkcode kcode_src 0 pwl(0 {0} 531.250n {0} 531.350n {63} 1443.750n {63} 1443.850n {0} 
++ 5443.750n {0} 5443.850n {63})
+Vdrive drive_src 0 pwl(0 {0.25} 131.250n {0.25} 131.350n {-0.25} 231.250n {-0.25} 231.350n {0.0011} 
++ 331.250n {0.0011} 331.350n {0.25} 431.250n {0.25} 431.350n {-0.0011} 
++ 531.250n {-0.0011} 531.350n {-0.25} 631.250n {-0.25} 631.350n {0.0011} 
++ 731.250n {0.0011} 731.350n {0.25} 831.250n {0.25} 831.350n {-0.0011} 
++ 931.250n {-0.0011} 931.350n {-0.25} 1031.250n {-0.25} 1031.350n {0.0011} 
++ 1131.250n {0.0011} 1131.350n {0.25} 1231.250n {0.25} 1231.350n {-0.0011} 
++ 1443.750n {-0.0011} 1443.850n {-0.25} 2443.750n {-0.25} 2443.850n {0.0011} 
++ 3443.750n {0.0011} 3443.850n {0.25} 4443.750n {0.25} 4443.850n {-0.0011} 
++ 5443.750n {-0.0011} 5443.850n {-0.25} 6443.750n {-0.25} 6443.850n {0.0011} 
++ 7443.750n {0.0011} 7443.850n {0.25} 8443.750n {0.25} 8443.850n {-0.0011})
+Vvrlo vrlo_src 0 pwl(0 {vref_lo} 931.250n {vref_lo} 931.350n {vref_lo+0.00390625} 
++ 1443.750n {vref_lo+0.00390625} 1443.850n {vref_lo})
+Vvrhi vrhi_src 0 pwl(0 {vref_hi} 931.250n {vref_hi} 931.350n {vref_hi+0.00390625} 
++ 1443.750n {vref_hi+0.00390625} 1443.850n {vref_hi})
+Vrng rng_src 0 pwl(0 {vdd} 1243.750n {vdd} 1243.850n {0})
+Vc5 c5_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
++ 4568.750n {0} 4568.850n {vdd})
+Vc4 c4_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
++ 4568.750n {0} 4568.850n {vdd})
+Vc3 c3_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
++ 4568.750n {0} 4568.850n {vdd})
+Vc2 c2_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
++ 4568.750n {0} 4568.850n {vdd})
+Vc1 c1_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
++ 4568.750n {0} 4568.850n {vdd})
+Vc0 c0_src 0 pwl(0 {0} 443.750n {0} 443.850n {vdd} 1243.750n {vdd} 1243.850n {0} 
++ 4568.750n {0} 4568.850n {vdd})
+
+* input against the threshold at the reference pins
+Rslo  vref_lo seen_lo 1k
+Cslo  seen_lo 0 10p
+Rshi  vref_hi seen_hi 1k
+Cshi  seen_hi 0 10p
+Bvin  vin_src 0 v = v(seen_lo) + v(kcode_src)*(v(seen_hi) - v(seen_lo))/64 + v(drive_src)
+
+* ----------------------------------------------------------------------------
+* Channel and pin loads
+* ----------------------------------------------------------------------------
+
+XDUT vdda vddd 0 vin vref_lo vref_hi code5 code4 code3 code2 code1 code0 range clk rst_n dout valid haboc
+Cdout  dout  0 50f
+Cvalid valid 0 50f
+
+.options method=gear reltol=1e-4 rshunt=1e12
+
+.control
+save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr) v(xdut.seqvalid)
+tran 1n 9320.8n
+let strobe = v(xdut.x)
+let tap = v(xdut.thr)
+let slot15 = v(xdut.seqvalid)
+set wr_singlescale
+set wr_vecnames
+wrdata decide_ends.txt strobe tap slot15 v(valid) v(dout) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end
