@@ -65,7 +65,10 @@ XDUT vdda vddd 0 vin vref_lo vref_hi code5 code4 code3 code2 code1 code0 range c
 Cdout  dout  0 50f
 Cvalid valid 0 50f
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* 100 pA/V from every node: at -40 C the operating point holds nodes that only
+* leakage defines (E, F and M1's gate before the sequencer's first event, the
+* restorer's detector nodes), and with 1 pA/V it did not converge at ff.
+.options method=gear reltol=1e-4 rshunt=1e10
 
 .control
 save v(dout) v(valid) v(vin) v(vref_lo) v(vref_hi) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.x) v(xdut.thr) v(xdut.seqvalid)

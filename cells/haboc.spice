@@ -10,6 +10,7 @@
 .include haboc_core.spice
 .include haboc_restorer.spice
 .include haboc_srlatch.spice
+.include haboc_valid.spice
 .include haboc_decap.spice
 
 .subckt haboc vdda vddd vss vin vref_lo vref_hi code5 code4 code3 code2 code1 code0
@@ -23,7 +24,7 @@ XSEQ clk rst_n range code5 code4 code3 code2 code1 code0
 +    az eq cross tap sample ren seqvalid fast q5 q4 q3 q2 q1 q0 vddd vss haboc_seq_logic
 
 XDRV az eq cross tap sample ren seqvalid fast q5 q4 q3 q2 q1 q0 vddd vss
-+    s1 s1b s2 s2b azs azsb x xb eqs eqsb rens fasts fastsb c5 c4 c3 c2 c1 c0 valid haboc_drivers
++    s1 s1b s2 s2b azs azsb x xb eqs eqsb rens fasts fastsb c5 c4 c3 c2 c1 c0 slot15 haboc_drivers
 
 * ----------------------------------------------------------------------------
 * Analog channel
@@ -36,6 +37,7 @@ XCORE vin thr a b a b a1 b1 e f p q nbias s1 s1b s2 s2b azs azsb x xb eqs eqsb v
 
 XREST a b rens sn rn vdda vss haboc_restorer
 XLAT  sn rn dout vddd vss haboc_srlatch
+XVAL  slot15 sn rn dout valid vddd vss haboc_valid
 
 * ----------------------------------------------------------------------------
 * Supply decoupling

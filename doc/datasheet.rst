@@ -27,8 +27,8 @@ decision. Gm2 sees them through source followers and the
 cap_cmim storage capacitors C1 C2, a loop that is negative during auto-zero and
 positive during compare, so the offsets of both stages are stored at the
 output. A self-timed level restorer and an SR latch turn the regenerated swing
-into 1.2 V logic, and a sequencer in SystemVerilog makes the 16 slots of each
-decision.
+into 1.2 V logic, a sequencer in SystemVerilog makes the 16 slots of each
+decision, and ``valid`` marks the decision in slot 15 once ``dout`` holds it.
 
 ::
 
@@ -36,7 +36,7 @@ decision.
    tap ──S1──┴─► Gm1 (M1 M2, M5 M6, M5X M6X) ─► A B ─► followers ─► A1 B1
     │ Ctap                                      │       └─ S7 S8 direct / S9 S10 cross ─► P Q (CP CQ) ─ C1 C2 ─ E F ─ EQ
    vref_hi ─ 64 x rppd ─ vref_lo                │
-     └─ tap tree (code[5:0]) ─► tap             └─► level restorer ─► SR latch ─► dout, valid
+     └─ tap tree (code[5:0]) ─► tap             └─► level restorer ─► SR latch ─► dout ─► valid gate ─► valid
    clk, rst_n, range ─► haboc_seq (16 slots, /10) ─► haboc_drivers ─► switches, bias bank
 
 The sources of the figures are named in every table. "Extracted" means that
@@ -65,7 +65,7 @@ range             input      1 selects the fast range
 clk               input      160 MHz slot clock (320 MHz for 20 MS/s)
 rst_n             input      asynchronous reset, active low
 dout              output     held decision, 1 when vin is above the threshold
-valid             output     one-slot pulse in slot 15 of every decision
+valid             output     pulse in slot 15 once dout holds the decision
 ================  =========  ===========================================================
 
 3 Operation
@@ -113,13 +113,22 @@ driver gaps out of bound  0        0          0         0
 3.3 Code, range and reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The code pins are taken at the clock edge that raises ``valid`` and applied at
-the next slot 0, so a code written before ``valid`` rises is used by the next
+``valid`` rises at the start of slot 15, or later in slot 15 once ``dout``
+holds the decision, and falls at the end of slot 15. ``dout`` is valid while
+``valid`` is high and holds until the next decision's restorer fires, so a
+host can take ``dout`` on either edge of ``valid``. The block ``haboc_valid``
+passes the sequencer's slot 15 to the pin only once ``dout`` shows the side
+that the restorer fired, and a delay cell keeps ``valid`` behind ``dout`` for
+the host's setup. A decision that reaches ``dout`` less than about 2 ns before
+the end of slot 15 can raise a pulse narrower than 1 ns or none, and a
+decision that has not reached it by then raises none.
+
+The code pins are taken at the clock edge that starts slot 15 and applied at
+the next slot 0, so a code written before slot 15 starts is used by the next
 decision. The code pins must be stable for one clock period around that edge.
-``range`` passes a two-flop synchroniser and takes effect at a slot 0.
-``dout`` is valid while ``valid`` is high and holds until the next decision's
-restorer fires. After ``rst_n`` is released the sequencer idles in slot 0 for
-three clock cycles and then starts a decision.
+``range`` passes a two-flop synchroniser and takes effect at a slot 0. After
+``rst_n`` is released the sequencer idles in slot 0 for three clock cycles and
+then starts a decision.
 
 4 Electrical characteristics
 ----------------------------
@@ -240,6 +249,7 @@ haboc_bias      17       757          0           about 6600
 haboc_ladder    340      1062         229         about 9500
 haboc_restorer  10       2            15          about 30
 haboc_srlatch   3        0            24          about 24
+haboc_valid     7        0            60          about 60
 haboc_drivers   52       4            343         about 376
 haboc_decap     18       19757        0           about 13300
 haboc_seq       181      0            3075        7265 (placed and routed)

@@ -14,7 +14,8 @@ through it by hand, and the plan was fixed where they showed a fault. A second
 reading of the plan and the specification added four cases (S1 to S4). A review
 of the first cut, which read its netlists and simulated the failing cases, added
 R11 to R14, and the first extracted core added L1. A review of the drawn core
-added R15 to R17, and the review of the changed core's loads added C1 to C3. The table
+added R15 to R17, the review of the changed core's loads added C1 to C3,
+and the review of the gate that makes ``valid`` follow the latch added V1. The table
 below keeps each finding with its failing case, its severity, the fix or the
 reason for none, and the testbench or run that covers it. A finding is open where
 its fix or its run is not in place yet.
@@ -264,3 +265,9 @@ its fix or its run is not in place yet.
      - Listed with the headroom record; wider loads that restore it slow the
        regeneration too much (record "Residual offset, fast range", attempt 24w).
      - make tables.
+   * - V1
+     - A decision that reaches dout in the last 2 ns of slot 15 gives a valid
+       narrower than 1 ns, or none.
+     - minor
+     - Deadline in the datasheet; decide counts a valid under 1 ns as wrong.
+     - decide, decide_ends.

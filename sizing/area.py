@@ -18,8 +18,8 @@ import sys
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-BLOCKS = ["haboc_core", "haboc_bias", "haboc_ladder", "haboc_restorer", "haboc_srlatch", "haboc_drivers",
-          "haboc_decap"]
+BLOCKS = ["haboc_core", "haboc_bias", "haboc_ladder", "haboc_restorer", "haboc_srlatch", "haboc_valid",
+          "haboc_drivers", "haboc_decap"]
 # The decoupling's MOS array is nearly all gate: fingers of 2 um with a 0.5 um contacted
 # diffusion between them, and a tie ring, so the core's ratio does not apply to it.
 # Its MIM plates lie above the array, so the larger of the two sets its footprint.

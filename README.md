@@ -21,7 +21,7 @@ offsets of both stages are stored at the output.
  tap ──S1──┴─► Gm1 (M1 M2, loads M5 M6, cross M5X M6X) ─► A B ─► followers M9 M10 ─► A1 B1
   │ Ctap (cap_cmim)                                   │           └─ S7 S8 direct / S9 S10 cross ─► P Q (hold CP CQ) ─ C1 C2 ─ E F ─ EQ
  vref_hi ─ 64 x rppd ─ vref_lo                        │
-   └─ 6-level tree (code[5:0]) ─► tap                 └─► self-timed level restorer ─► SR latch ─► dout, valid
+   └─ 6-level tree (code[5:0]) ─► tap                 └─► self-timed level restorer ─► SR latch ─► dout ─► valid gate ─► valid
  clk, rst_n, range ─► haboc_seq (16 slots, /10) ─► haboc_drivers ─► switches, bias bank select
 ```
 
@@ -145,13 +145,16 @@ The channel's pins are listed below. Logic inputs are 1.2 V CMOS levels.
 | `clk` | input | 160 MHz slot clock (320 MHz for 20 MS/s) |
 | `rst_n` | input | asynchronous reset, active low |
 | `dout` | output | held decision, 1 when vin is above the threshold |
-| `valid` | output | one-slot pulse in slot 15 of every decision |
+| `valid` | output | pulse in slot 15 once `dout` holds the decision |
 
-The code pins are taken at the clock edge that raises `valid` and applied at the
-next slot 0, so a code written before `valid` rises is used by the next decision.
-The code pins must be stable for one clock period around that edge. `range` passes
-a two-flop synchroniser and takes effect at a slot 0. `dout` is valid while `valid`
-is high and holds until the next decision's restorer fires.
+`valid` rises at the start of slot 15, or later in slot 15 once `dout` holds the
+decision, and falls at the end of slot 15. `dout` is valid while `valid` is high
+and holds until the next decision's restorer fires. A decision that reaches
+`dout` less than about 2 ns before the end of slot 15 can raise a pulse narrower
+than 1 ns or none. The code pins are taken at the clock edge that starts slot 15 and
+applied at the next slot 0, so a code written before slot 15 starts is used by
+the next decision. The code pins must be stable for one clock period around that
+edge. `range` passes a two-flop synchroniser and takes effect at a slot 0.
 
 ## 5 Operation
 
@@ -164,7 +167,7 @@ Every decision runs 16 slots. In the fast range a slot is one period of the
 | 10 | 1 | 0 | 1 | 1 | 0 | 1 | A, B, E and F equalised |
 | 11 | 1 | 0 | 0 | 0 | 1 | 1 | zero-input state stored on C1 C2 |
 | 12 | 1 then 0 | 0 then 1 | 0 | 0 | 1 then 0 | 0 | EQ opens, then S9 S10, then S1, then S2 closes |
-| 13 to 15 | 0 | 1 | 0 | 0 | 1 | 0 | strobe, regeneration, restorer fires, valid in 15 |
+| 13 to 15 | 0 | 1 | 0 | 0 | 1 | 0 | strobe, regeneration, restorer fires, valid in 15 once dout holds the decision |
 
 vin must hold its final value from the start of slot 11 until the strobe at the
 start of slot 13. A 250 mV step of vin during slot 11 makes the next 1 mV decision
@@ -204,7 +207,7 @@ configuration simulates the extracted core in every testbench.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `haboc_core` (with `haboc_gm1`, `haboc_gm2`, `haboc_follower`, `haboc_switch`), `haboc_bias`, `haboc_ladder`, `haboc_restorer`, `haboc_srlatch`, `haboc_drivers`, the top `haboc` and the sequencer's d_cosim view `haboc_seq.spice` |
+| `cells/` | one subcircuit a file: `haboc_core` (with `haboc_gm1`, `haboc_gm2`, `haboc_follower`, `haboc_switch`), `haboc_bias`, `haboc_ladder`, `haboc_restorer`, `haboc_srlatch`, `haboc_valid`, `haboc_drivers`, `haboc_decap`, the top `haboc` and the sequencer's d_cosim view `haboc_seq.spice` |
 | `layout/` | the core's layout script, the LVS netlist writer for the kit's deck, and the rule script |
 | `rtl/` | the sequencer `haboc_seq.sv`, its d_cosim wrapper and the script that builds it with `ngspice vlnggen` |
 | `verif/` | the sequencer's reference model of the slot table, its self-checking testbench and its reset test, for Icarus Verilog |
@@ -212,7 +215,7 @@ configuration simulates the extracted core in every testbench.
 | `model/` | the channel's Python model |
 | `sizing/` | gm/ID tables from ngspice sweeps, the core's headroom inequalities, and the device area of each block |
 | `benches/` | ngspice testbenches, the measurement code and the trip searches; `gen_benches.py` writes the sequenced decks; `crossings.toml` holds the crossing corners |
-| `signoff/` | the channel's configuration `haboc.toml`, the drawn core's `core.toml`, the mended crossing cases in `crossing.toml`, the locked limits and the pending list |
+| `signoff/` | the channel's configuration `haboc.toml`, the drawn core's `core.toml`, the crossing cases in `crossing.toml` (the 1 mV decisions at every supply and temperature crossing, and a mended start-up case), the locked limits and the pending list |
 | `tests/` | tests of the measurement, sizing, layout-rule and LVS-netlist code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the crossing runs, the attempt records of the missed rows and a note on every design failure met |
 
