@@ -115,3 +115,47 @@ CPU time, minutes               15.6                 not measured
 ==============================  ===================  ===================
 
 The crossings of sections 2 to 4 were not run again with the new supply network.
+
+6 1 mV decisions at every supply and temperature crossing
+----------------------------------------------------------
+
+CI runs the cases of ``decide`` at the string ends, in both ranges
+(``decide_ends``: 1 mV after 250 mV of the opposite sign at codes 0 and 63,
+and at code 63 with the references raised by a step in the fast range), at
+the ten crossings of 1.08 and 1.32 V with -40 and 105 C for tt, ss and ff
+devices with the passives of the same process (configuration
+``signoff/crossing.toml``, row ``decide_crossing``). The other two crossings
+of that set, ss at 1.08 V, -40 C and ff at 1.32 V, 105 C with their passives,
+are the corners slow_cold and fast_hot, at which the channel's configuration
+runs the full ``decide``. ``dout`` is judged 50 ps after ``valid`` rises and
+50 ps before it falls, and a ``valid`` narrower than 1 ns counts as a wrong
+decision.
+
+The table below gives the figures of the whole CI run of commit eae9a2a,
+with the extracted core and every other block as schematic. The lead is the
+smallest time by which ``dout`` moves ahead of ``valid``'s rise over the 20
+judged decisions; the latest ``valid`` is the latest rise after the start of
+slot 15 in the fast range, and the narrowest ``valid`` the shortest pulse.
+
+==================  =======  ======  ======  =====  =========  ========  =========
+Crossing            Process  Supply  Temp    Wrong  Lead, ns   Latest    Narrowest
+                                                               valid,    valid, ns
+                                                               ns
+==================  =======  ======  ======  =====  =========  ========  =========
+typical_cold_low    tt       1.08 V  -40 C   0      3.02       0.39      6.18
+typical_cold_high   tt       1.32 V  -40 C   0      4.48       0.25      6.18
+typical_hot_low     tt       1.08 V  105 C   0      0.58       2.87      3.68
+typical_hot_high    tt       1.32 V  105 C   0      2.24       0.27      6.19
+slow_cold_high      ss       1.32 V  -40 C   0      2.97       0.30      6.18
+slow_hot_low        ss       1.08 V  105 C   0      0.74       3.77      2.87
+slow_hot_high       ss       1.32 V  105 C   0      1.62       0.33      6.17
+fast_cold_low       ff       1.08 V  -40 C   0      4.35       0.31      6.19
+fast_cold_high      ff       1.32 V  -40 C   0      5.36       0.21      6.20
+fast_hot_low        ff       1.08 V  105 C   0      0.45       1.93      4.59
+==================  =======  ======  ======  =====  =========  ========  =========
+
+Every 1 mV decision was judged between 1.097 and 1.102 mV at the pins. At
+1.08 V and 105 C a 1 mV decision at code 63 comes after the start of slot 15,
+and ``valid`` follows it (note "valid before the decision"). The operating
+point at ff, -40 C needs the channel testbenches' shunt of 100 pA/V (note
+"Operating point at ff, -40 C").

@@ -44,10 +44,9 @@ the core was simulated from its drawn and extracted layout with every other
 block from its schematic, "schematic" that every block was simulated from its
 schematic, and "model" that the figure comes from the channel's Python model
 (section 11). Unless a table says otherwise, the figures come from one whole run
-of ``.ci/run`` on a clean clone of commit 47ed2a7 on 2026-12-26, whose
-sign-off tables (``signoff run signoff/haboc.toml``) list every corner. In that
-run ``decide`` stopped at slow_cold with a time step too small; the figure
-there comes from the run of commit d14fade.
+of ``.ci/run`` on a clean clone of commit eae9a2a on 2026-12-27, whose
+sign-off tables (``signoff run signoff/haboc.toml`` and
+``signoff/crossing.toml``) list every corner.
 
 2 Pins
 ------
@@ -130,6 +129,40 @@ decision. The code pins must be stable for one clock period around that edge.
 ``rst_n`` is released the sequencer idles in slot 0 for three clock cycles and
 then starts a decision.
 
+3.4 Decision timing
+~~~~~~~~~~~~~~~~~~~
+
+The table below gives, for the 1 mV decisions after 250 mV of the opposite
+sign, the smallest time by which ``dout`` moves ahead of the rise of
+``valid``, the latest rise of ``valid`` after the start of slot 15 in the fast
+range, and the narrowest ``valid`` pulse (extracted core; ``decide`` at the
+three corners, ``decide_ends`` at the crossings). A 1 mV decision at code 63
+comes after the start of slot 15 at 1.08 V and 105 C, where the input pair
+nears the edge of saturation at the top of the string, and ``valid`` follows
+it there. In the low-power range every 1 mV decision is on ``dout`` 31 ns or
+more before slot 15 starts.
+
+==================================  ===============  ============  ===========
+Corner or crossing                  dout ahead of    Latest valid  Narrowest
+                                    valid, ns        in slot 15,   valid, ns
+                                                     ns
+==================================  ===============  ============  ===========
+typical (tt, 1.20 V, 27 C)          3.31             0.31          6.17
+slow_cold (ss, 1.08 V, -40 C)       0.75             1.63          5.03
+fast_hot (ff, 1.32 V, 105 C)        2.83             0.22          6.20
+tt, 1.08 V, 105 C                   0.58             2.87          3.68
+ss, 1.08 V, 105 C, wcs              0.74             3.77          2.87
+ff, 1.08 V, 105 C, bcs              0.45             1.93          4.59
+other seven crossings               1.62 or more     0.39 or less  6.17 or more
+==================================  ===============  ============  ===========
+
+With 2 pF at ``vin`` beside its 1 kohm, where S2's kick leaves the pin at
++1.32 to +1.42 mV and -0.74 to -0.86 mV before the strobe, the ss, 1.08 V,
+105 C crossing decided every case right with the latest ``valid`` 3.53 ns
+into slot 15, 15.91 ns after the strobe (hand run of ``decide_ends`` in the
+fast range, note "valid before the decision"). The figures in the tables hold
+for ``vin`` from 1 kohm.
+
 4 Electrical characteristics
 ----------------------------
 
@@ -143,20 +176,25 @@ Figure                                         Limit         typical  slow_cold 
 =============================================  ============  =======  =========  ========  =========
 wrong decisions at 1 mV, both ranges           0 of 32       0        0          0         extracted
 wrong decisions, whole channel                 0 of 28       0        --         --        extracted
-strobe to dout at 10 mV, fast range, ns        at most 15    --       6.86       --        extracted
+strobe to dout at 10 mV, fast range, ns        at most 15    --       7.07       --        extracted
 residual offset, fast, mean and 3 sigma, mV    within +-2    1.26     3.59       --        extracted
 residual offset, low-power, mV                 within +-2    0.35     10.21      --        extracted
 offset before auto-zero, mean and 3 sigma, mV  printed only  20.3     22.4       --        extracted
 trip shift for a 50 mV supply step, mV         at most 2     0.43     1.16       0.25      schematic
-supply current, fast range, uA                 at most 140   134.3    --         --        extracted
-supply current, low-power range, uA            at most 20    19.41    --         --        extracted
+supply current, fast range, uA                 at most 140   134.5    --         --        extracted
+supply current, low-power range, uA            at most 20    19.43    --         --        extracted
 storage loop phase margin, deg                 at least 45   103.3    100.1      103.1     extracted
 bias start, current over live point            0.95 to 1.05  1.0000   0.9999     1.0000    schematic
 reference current after start, uA              at least 0.1  0.489    0.320      0.734     schematic
-wrong decisions at 20 MS/s (stretch)           0 of 15       6        --         --        extracted
+wrong decisions at 20 MS/s (stretch)           0 of 16       8        --         --        extracted
 =============================================  ============  =======  =========  ========  =========
 
-The residual offset rows are met at typical and missed at slow_cold (section 5). The current rows exclude the
+A decision is judged on ``dout`` 50 ps after ``valid`` rises and 50 ps before it
+falls, and a ``valid`` narrower than 1 ns counts as wrong. The 1 mV decisions
+were also right at the ten supply and temperature crossings of 1.08 and 1.32 V
+with -40 and 105 C for tt, ss and ff devices (0 of 20 wrong at each, section
+3.4). The residual offset rows are met at typical and missed at slow_cold
+(section 5). The current rows exclude the
 logic and the string's reference current. Where a row's limit comes from the
 specification, the specification sets its corners; the decision time is set at
 slow_cold and the supply current at typical. The supply-step figure at
@@ -318,11 +356,11 @@ nominal devices from the same CI run.
 =====================================================  ===========  ===========  ===========  =============
 Figure                                                 typical      slow_cold    fast_hot     Limit
 =====================================================  ===========  ===========  ===========  =============
-delay at +10 mV, model / transistors, ns               4.80 / 4.67  6.83 / 6.46  5.27 / 5.12
-delay error of the model, %                            2.64         5.73         2.86         20 at typical
-regeneration time constant tau, ns                     1.68         1.74         1.96
-input noise, fast range, estimate from .noise, uV rms  435          351          533          300 (stretch)
-input noise, low-power range, estimate, uV rms         375          298          463
+delay at +10 mV, model / transistors, ns               4.85 / 4.71  6.98 / 6.76  5.11 / 4.92
+delay error of the model, %                            3.13         3.27         3.76         20 at typical
+regeneration time constant tau, ns                     1.92         2.22         1.99
+input noise, fast range, estimate from .noise, uV rms  463          359          582          300 (stretch)
+input noise, low-power range, estimate, uV rms         415          315          524
 =====================================================  ===========  ===========  ===========  =============
 
 The noise is an estimate: ngspice has no periodic noise analysis and its
@@ -351,14 +389,18 @@ The table below lists what is not met, with its best figure. The binding rows
 and the project's own rows stand in the pending list of the sign-off
 configuration with their attempts, and the stretch rows gate nothing.
 
-=================================  ===============================  =============================================
-Item                               Best figure                      Record
-=================================  ===============================  =============================================
-residual offset, fast range        5.65 mV typical, 8.94 slow_cold  "Residual offset, fast range", 20 attempts
-residual offset, low-power range   4.08 mV typical, 7.11 slow_cold  "Residual offset, low-power range"
-M1 M2 drain voltage at 0.90 V      -97 mV at ss, 1.03 V, 105 C      "Input-pair headroom at a 0.90 V common mode"
-model's residual offset            up to 1.62 mV high at slow_cold  "HABOC model", section 4.1
-drawn core against schematic       5.65 against 2.89 mV, fast, tt   "Gate lines beside the floating nodes"
-input noise, fast range (stretch)  351 uV at slow_cold              "HABOC model", section 3
-20 MS/s (stretch)                  5 wrong of 15                    stretch row
-=================================  ===============================  =============================================
+=================================  ================================  ==============================================
+Item                               Best figure                       Record
+=================================  ================================  ==============================================
+residual offset, fast range        3.59 mV at slow_cold (1.26 met    "Residual offset, fast range", sections 11
+                                   at typical)                       and 12
+residual offset, low-power range   10.21 mV at slow_cold (0.35 met   "Residual offset, low-power range"
+                                   at typical)
+restorer in the low-power range    fires late at slow_cold, sample   note "Restorer late in the low-power range"
+                                   36 not before the deadline
+M1 M2 drain voltage at 0.90 V      -151 mV at ss, 1.03 V, 105 C      "Input-pair headroom at a 0.90 V common mode"
+model's residual offset            not compared on the present core  "HABOC model", section 4.1
+CI cost                            82 minutes, 533.7 core-minutes    note "CI cost", section 8
+input noise, fast range (stretch)  359 uV at slow_cold               "HABOC model", section 3
+20 MS/s (stretch)                  8 wrong of 16                     stretch row
+=================================  ================================  ==============================================

@@ -259,3 +259,26 @@ a corner, run ``ss_sel_sc``), before the 80 offset samples at 0.02 mV. The
 channel testbenches now run at a relative tolerance of 1e-4, which an earlier
 measurement put at 1.8 times the cost of ``decide``, so the next whole run is
 expected above the budget of 200 core-minutes. It was not measured whole.
+
+8 Decisions at the crossings
+----------------------------
+
+``signoff/crossing.toml`` runs ``decide_ends`` (9.3 us simulated, 1.3 us of
+it in the fast range) at ten crossings, and the whole ``.ci/run`` on a clean
+clone of commit eae9a2a took 82 minutes of wall time and 533.7 core-minutes:
+the crossing configuration 33 minutes of wall time, the channel's 48. The
+crossings' ten runs are ten of the longest jobs and run after the core's
+configuration and before the channel's, so about six cores idle while the
+last two finish.
+
+The same ``decide_ends`` deck at tt, 1.08 V, 105 C took 12 minutes of wall time
+with six other simulations on the machine (run ``fix_typical_hot_low``) and,
+three hours later, 21.5 CPU-minutes with three others (run ``cost12``), so the
+machine's speed varied by nearly a factor of 2 within the session, and the
+figures of this section carry that uncertainty. The shunt of the channel
+testbenches costs nothing: with ``rshunt=1e10`` the deck took 1291 CPU-seconds
+against 1324 with ``rshunt=1e12``, run side by side (runs ``cost10`` and
+``cost12``).
+
+A 2-core machine would need more than 4 hours at this CPU time, over CI's
+limit of 120 minutes, so the budget row stays pending.

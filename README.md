@@ -28,27 +28,27 @@ offsets of both stages are stored at the output.
 ## 2 Results
 
 The figures below were printed by one whole run of `.ci/run` on a clean clone of
-commit 47ed2a7 on 2026-12-26 (`signoff run signoff/haboc.toml`, verdict SIGNOFF
-FAIL: `decide` stopped at slow_cold with a time step too small at vdda, 1.51 us
-into its run). The commit after it sets a relative tolerance of 1e-4 in the
-channel testbenches, which passed that point and the other stops met on the
-way (note "Stiff supply node"); it was not run whole here. In that run the core
-is simulated from its extracted layout and every other block from its
-schematic. The corner is the one where the figure is worst; "all" means
-typical, slow_cold and fast_hot.
+commit eae9a2a on 2026-12-27 (verdicts SIGNOFF PASS for `signoff/core.toml` and
+`signoff/crossing.toml`, SIGNOFF OPEN for `signoff/haboc.toml` with the two
+offset rows on the pending list). In that run the core is simulated from its
+extracted layout and every other block from its schematic. The corner is the
+one where the figure is worst; "all" means typical, slow_cold and fast_hot,
+and "crossings" the ten supply and temperature crossings of
+`signoff/crossing.toml`.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| `decide_1mv` | 0 wrong decisions | 0 of 32 at typical and fast_hot, 16 decisions of 1.10 mV judged at each; stopped at slow_cold (0 of 32 in the run of commit d14fade, 1.089 to 1.107 mV) | all | extracted core | not measured at slow_cold |
+| `decide_1mv` | 0 wrong decisions | 0 of 32 at each corner, `dout` judged when `valid` rises and before it falls, 16 decisions of 1.089 to 1.106 mV; `dout` ahead of `valid` by 0.75 ns at least | all | extracted core | met |
+| `decide_crossing` (own) | 0 wrong decisions | 0 of 20 at each crossing, 10 decisions of 1.097 to 1.102 mV; `dout` ahead of `valid` by 0.45 ns at least | crossings | extracted core | met |
 | `function_typical` | 0 wrong decisions | 0 of 28 | typical | extracted core | met |
-| `delay_10mv` | at most 15 ns | 6.86 ns (6.54 ns the other sign) | slow_cold | extracted core | met |
-| `rate_20msps` (stretch) | 0 wrong decisions | 6 of 15 | typical | extracted core | missed, stretch row |
+| `delay_10mv` | at most 15 ns | 7.07 ns (6.76 ns the other sign) | slow_cold | extracted core | met |
+| `rate_20msps` (stretch) | 0 wrong decisions | 8 of 16, six with no `valid` in slot 15 and two with a `valid` under 1 ns | typical | extracted core | missed, stretch row |
 | `offset_residual_fast` | within ±2 mV, mean and 3 sigma of 40 | 3.59 mV (mean +1.10, sigma 0.83); 1.26 mV at typical (mean +0.32, sigma 0.31) | slow_cold | extracted core | pending |
 | `offset_residual_lp` | within ±2 mV, mean and 3 sigma of 40 | 10.21 mV (mean +0.91, sigma 3.10), 2.47 mV without sample 36; 0.35 mV at typical (mean +0.11, sigma 0.08) | slow_cold | extracted core | pending |
 | `offset_raw` (printed only) | none | 22.4 mV at slow_cold and 20.3 mV at typical (mean and 3 sigma of 40) | | extracted core | printed |
 | `supply_step` | at most 2 mV | 1.16 mV (fast range, code 0, trip points to 0.02 mV, for steps that start at the start of slot 12, 3 ns before the strobe or at the strobe); 0.43 mV typical, 0.25 mV fast_hot | slow_cold | schematic | met |
-| `current_fast` | at most 140 uA | 134.3 uA | typical | schematic blocks, extracted core | met |
-| `current_lp` | at most 20 uA | 19.41 uA | typical | schematic blocks, extracted core | met |
+| `current_fast` | at most 140 uA | 134.5 uA | typical | schematic blocks, extracted core | met |
+| `current_lp` | at most 20 uA | 19.43 uA | typical | schematic blocks, extracted core | met |
 | `storage_loop_pm` | at least 45 deg | 100.1 deg (low-power range) | slow_cold | extracted core | met |
 | `bias_start` | 0.95 to 1.05 | 0.9999 to 1.0001 | all | schematic | met |
 | `bias_start_current` | at least 0.1 uA | 0.320 uA | slow_cold | schematic | met |
@@ -84,7 +84,7 @@ missed rows are recorded in `doc/attempts/`, the crossing runs in the document
 the datasheet "HABOC auto-zeroed comparator channel" under `doc/`.
 
 The first two plots below were drawn by `doc/plots/make_plots.py` from the
-files of the same run of commit 47ed2a7; the third comes from the model's
+files of the same run of commit eae9a2a; the third comes from the model's
 records of the core before its loads changed and was not redrawn: every decision of the channel testbench at
 typical, the residual offset of each mismatch sample against its offset before
 auto-zero, and the decision time against overdrive from the model with the
@@ -252,8 +252,9 @@ layout, runs both LVS and rule targets and `make test`, then `signoff run` on
 every configuration, prints `signoff/pending`, and ends with its wall time and
 the CPU time (user and system) of all its steps.
 
-The whole of `.ci/run` on a clean clone of commit 9727c01 took 25 minutes of wall
-time and 187.4 core-minutes of CPU on this 8-core machine on 2026-12-26 (its own
-last lines), within the budget of 30 minutes and 200 core-minutes. A 2-core
-machine would need about 95 minutes at the same CPU time, within CI's limit of
-120. The note "CI cost" under `doc/notes/` gives the cost of each testbench.
+The whole of `.ci/run` on a clean clone of commit eae9a2a took 82 minutes of wall
+time and 533.7 core-minutes of CPU on this 8-core machine on 2026-12-27 (its own
+last lines), over the budget of 30 minutes and 200 core-minutes (pending row
+`ci_budget`). A 2-core machine would need more than 4 hours at the same CPU
+time, over CI's limit of 120 minutes. The note "CI cost" under `doc/notes/`
+gives the cost of each testbench.
