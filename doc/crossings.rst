@@ -132,14 +132,14 @@ runs the full ``decide``. ``dout`` is judged 50 ps after ``valid`` rises and
 decision.
 
 The table below gives the figures of the whole CI run of commit eae9a2a,
-with the extracted core and every other block as schematic. The lead is the
-smallest time by which ``dout`` moves ahead of ``valid``'s rise over the 20
+with the extracted core and every other block as schematic. "dout ahead" is
+the smallest time by which ``dout`` moves ahead of ``valid``'s rise over the 20
 judged decisions; the latest ``valid`` is the latest rise after the start of
 slot 15 in the fast range, and the narrowest ``valid`` the shortest pulse.
 
 ==================  =======  ======  ======  =====  =========  ========  =========
-Crossing            Process  Supply  Temp    Wrong  Lead, ns   Latest    Narrowest
-                                                               valid,    valid, ns
+Crossing            Process  Supply  Temp    Wrong  dout       Latest    Narrowest
+                                                    ahead, ns  valid,    valid, ns
                                                                ns
 ==================  =======  ======  ======  =====  =========  ========  =========
 typical_cold_low    tt       1.08 V  -40 C   0      3.02       0.39      6.18
