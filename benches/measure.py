@@ -128,9 +128,9 @@ def decisions(table, vdd, code_names, strobe="strobe", slot15="slot15", valid="v
     50 % point, given in s. dout is read settle after valid rises and settle before it
     falls, and both must agree; a decision whose valid does not rise within its slot 15
     or is narrower than width has dout -1, as has one whose dout moves while valid is
-    high. lead is the time by
-    which dout's last edge before valid falls comes ahead of valid's rise, negative when
-    dout moves after valid has risen, and nan when dout did not move.
+    high. lead is the time by which dout's last edge before valid falls comes ahead of
+    valid's rise, negative when dout moves after valid has risen, and nan when dout did
+    not move.
     """
     time = column(table, "time")
     half = vdd / 2
