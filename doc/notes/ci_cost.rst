@@ -276,8 +276,9 @@ with six other simulations on the machine (run ``fix_typical_hot_low``) and,
 three hours later, 21.5 CPU-minutes with three others (run ``cost12``), so the
 machine's speed varied by nearly a factor of 2 within the session, and the
 figures of this section carry that uncertainty. The shunt of the channel
-testbenches costs nothing: with ``rshunt=1e10`` the deck took 1291 CPU-seconds
-against 1324 with ``rshunt=1e12``, run side by side (runs ``cost10`` and
+testbenches costs a few percent at most: with ``rshunt=1e10`` the deck took
+1291 CPU-seconds against 1324 with ``rshunt=1e12``, and the full ``decide`` at
+typical 2141 against 2089, each pair run side by side (runs ``cost10`` and
 ``cost12``).
 
 A 2-core machine would need more than 4 hours at this CPU time, over CI's
